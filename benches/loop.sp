@@ -1,0 +1,108 @@
+loop: clamp loop phase margin and sampled clamp pole
+* ============================================================================
+* loop.sp    clamp loop gain and sampled clamp pole
+* ============================================================================
+.param ibias = 10u
+
+* ---------------------------------------------------------------------------
+* supplies and references
+* ---------------------------------------------------------------------------
+VDDH  vddh   0      {vddh}
+VDD   vdd    0      {vdd}
+VCMS  vcms   0      0.825
+RCMS  vcms   vcm    10
+
+* ---------------------------------------------------------------------------
+* static level-shifted controls
+* ---------------------------------------------------------------------------
+VON   von    0      {vdd}
+ROFF  voff   0      1k
+RON   von    vonr   1k
+XLEN  vddh vdd 0 vonr voff enh   enhb   kpc_ls
+XLRCM vddh vdd 0 vonr voff srecm srecmb kpc_ls
+XLND  vddh vdd 0 voff voff nd    ndb    kpc_ls
+XLREG vddh vdd 0 voff voff sreg  sregb  kpc_ls
+
+* ---------------------------------------------------------------------------
+* continuous clamp, loop broken at INP
+* ---------------------------------------------------------------------------
+XLLNA vddh vdd 0 vonr voff aslin aslinb kpc_ls
+XLSHA vddh vdd 0 vonr voff ash   ashb   kpc_ls
+IBNA  aibn   0      {ibias}
+RIBNA aibn   0      10meg
+XOTAA vddh 0 ainp vcm aota aibn enh enhb kpc_ota
+XSWA  vddh 0 awe are vcm aota avh nd ndb sreg sregb srecm srecmb aslin aslinb ash ashb kpc_hvsw
+VINJ  ainp   avh    dc 0 ac 1
+
+* electrode load
+CDLWA awe    atw    120n
+RCTWA awe    atw    10meg
+RSPA  atw    atr    2k
+CDLRA atr    are    120n
+RCTRA atr    are    10meg
+
+* ---------------------------------------------------------------------------
+* sampled clamp from V_C = 20 mV
+* ---------------------------------------------------------------------------
+* S_H is closed from 25 ns after the period starts to 1 us, and from the start
+* of the first period so that the operating point holds V_H at WE. S_LIN is
+* closed from 1.5 us to 20 ns before the next period.
+VSHP  shp    0      pulse({vdd} 0 1u   5n 5n 9.015u 10u)
+RSHP  shp    shin   1k
+VLNP  lnp    0      pulse(0 {vdd} 1.5u 5n 5n 8.475u 10u)
+RLNP  lnp    lnin   1k
+XLSHB vddh vdd 0 shin voff bsh   bshb   kpc_ls
+XLLNB vddh vdd 0 lnin voff bslin bslinb kpc_ls
+
+IBNB  bibn   0      {ibias}
+RIBNB bibn   0      10meg
+XOTAB vddh 0 bvh vcm bota bibn enh enhb kpc_ota
+XSWB  vddh 0 bwe bre vcm bota bvh nd ndb sreg sregb srecm srecmb bslin bslinb bsh bshb kpc_hvsw
+
+* electrode load
+CDLWB bwe    btw    120n
+RCTWB bwe    btw    10meg
+RSPB  btw    btr    2k
+CDLRB btr    bre    120n
+RCTRB btr    bre    10meg
+
+* 10 mV on each double layer
+.ic v(bwe)=0.845 v(btw)=0.835 v(btr)=0.835 v(bre)=0.825
+
+.control
+set num_threads=1
+save v(ainp) v(avh) v(bvh) v(vcm)
+
+* ---------------------------------------------------------------------------
+* phase margin
+* ---------------------------------------------------------------------------
+ac dec 20 10m 100meg
+let loopgain = -v(avh)/v(ainp)
+let gain_db  = db(loopgain)
+let phase    = 180/PI*cph(loopgain)
+meas ac f_unity when gain_db=0 fall=1
+meas ac phase_unity find phase at=f_unity
+let pm_deg  = 180+phase_unity
+let ugf_khz = f_unity/1000
+print pm_deg
+print ugf_khz
+
+* ---------------------------------------------------------------------------
+* sampled clamp pole
+* ---------------------------------------------------------------------------
+* Held errors are read at 1.2 us, after S_H has opened. The pole is the ratio
+* of the summed increments over periods 2 to 4 to those over periods 1 to 3,
+* so a standing residual does not bias it and the periods that have already
+* settled to it carry little weight.
+tran 10n 42u 0 20n
+let err = v(bvh)-v(vcm)
+meas tran e1 find err at=1.2u
+meas tran e2 find err at=11.2u
+meas tran e4 find err at=31.2u
+meas tran e5 find err at=41.2u
+let clamp_pole = (e5-e2)/(e4-e1)
+let held_mv = 1000*e5
+print clamp_pole
+print held_mv
+.endc
+.end

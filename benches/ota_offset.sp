@@ -1,0 +1,70 @@
+ota_offset: clamp OTA offset on the electrode load, and its G
+* ============================================================================
+* ota_offset.sp    clamp OTA offset and transconductance
+* ============================================================================
+.param ibias = 10u
+
+* ---------------------------------------------------------------------------
+* supplies and references
+* ---------------------------------------------------------------------------
+VDDH  vddh   0      {vddh}
+VDD   vdd    0      {vdd}
+VIDD  vddh   vddho  0
+VCMS  vcms   0      0.825
+RCMS  vcms   vcm    10
+
+* bias pin sink as kpc_bias presents it
+IBN   ibn    0      {ibias}
+RIBN  ibn    0      10meg
+
+* ---------------------------------------------------------------------------
+* level-shifted controls (static)
+* ---------------------------------------------------------------------------
+VON   von    0      {vdd}
+ROFF  voff   0      1k
+RON   von    vonr   1k
+XLEN  vddh vdd 0 vonr voff enh   enhb   kpc_ls
+XLLIN vddh vdd 0 vonr voff slin  slinb  kpc_ls
+XLSH  vddh vdd 0 vonr voff sh    shb    kpc_ls
+XLRCM vddh vdd 0 vonr voff srecm srecmb kpc_ls
+XLND  vddh vdd 0 voff voff nd    ndb    kpc_ls
+XLREG vddh vdd 0 voff voff sreg  sregb  kpc_ls
+
+* ---------------------------------------------------------------------------
+* OTA in the continuous clamp
+* ---------------------------------------------------------------------------
+XDUT  vddho 0 vh vcm ota ibn enh enhb kpc_ota
+XSW   vddh 0 we re vcm ota vh nd ndb sreg sregb srecm srecmb slin slinb sh shb kpc_hvsw
+
+* electrode load
+CDLW  we     tw     120n
+RCTW  we     tw     10meg
+RSP   tw     tr     2k
+CDLR  tr     re     120n
+RCTR  tr     re     10meg
+
+* ---------------------------------------------------------------------------
+* G probe: second OTA, output held at VCM, input stepped
+* ---------------------------------------------------------------------------
+VCMG  vcmg   0      0.825
+VSTEP inpg   vcmg   0
+VHOLD outg   vcmg   0
+IBNG  ibng   0      {ibias}
+RIBNG ibng   0      10meg
+XG    vddh 0 inpg vcmg outg ibng enh enhb kpc_ota
+COUTG outg   0      20f
+
+.control
+set num_threads=1
+op
+let offset_mv = 1000*(v(we)-v(vcm))
+let idd_ua    = 1e6*i(vidd)
+print offset_mv
+print idd_ua
+
+dc vstep -1m 1m 1m
+let isink = -i(vhold)
+let g_ms  = 1000*(isink[2]-isink[0])/2e-3
+print g_ms
+.endc
+.end

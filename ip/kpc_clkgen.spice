@@ -1,0 +1,66 @@
+* ============================================================================
+* kpc_clkgen.spice    recovery phases and missing-clock timer
+* ============================================================================
+.subckt kpc_clkgen VDD VSS CLK SLEWEN CLAMPEN CMPEN HOLDEN ITMR PHISC PHISH RSTT S2 LATCH STROBE NDON LINON CLKLOST
+
+* clock input
+XIN1 clkb CLK  VDD VSS sg13g2_inv_1
+XIN2 clki clkb VDD VSS sg13g2_inv_2
+XIN3 cmpb CMPEN VDD VSS sg13g2_inv_1
+
+* ---------------------------------------------------------------------------
+* delay line, taps at 50, 100, 300, 400 and 500 ns after each clock edge
+* ---------------------------------------------------------------------------
+* rhigh into 1 pF, squared up by a buffer; 0.69 RC per stage
+XRD1 clki r1 VSS rhigh w=0.5u l=26.5u
+XCD1 r1 VSS cap_cmim w=25.8u l=25.8u
+XBD1 d1 r1 VDD VSS sg13g2_buf_1
+XRD2 d1 r2 VSS rhigh w=0.5u l=26.5u
+XCD2 r2 VSS cap_cmim w=25.8u l=25.8u
+XBD2 d2 r2 VDD VSS sg13g2_buf_1
+XRD3 d2 r3 VSS rhigh w=0.5u l=106u
+XCD3 r3 VSS cap_cmim w=25.8u l=25.8u
+XBD3 d3 r3 VDD VSS sg13g2_buf_1
+XRD4 d3 r4 VSS rhigh w=0.5u l=53u
+XCD4 r4 VSS cap_cmim w=25.8u l=25.8u
+XBD4 d4 r4 VDD VSS sg13g2_buf_1
+XRD5 d4 r5 VSS rhigh w=0.5u l=53u
+XCD5 r5 VSS cap_cmim w=25.8u l=25.8u
+XBD5 d5 r5 VDD VSS sg13g2_buf_1
+
+* ---------------------------------------------------------------------------
+* comparator and hold phases
+* ---------------------------------------------------------------------------
+* Reset of the top plates opens at CLK falling itself: that edge is the sampling
+* instant, and the sampling switches follow 50 ns later.
+XGRS RSTT   clki d1 CMPEN VDD VSS sg13g2_and3_1
+XGPC PHISC  d1 CMPEN VDD VSS sg13g2_and2_1
+XGPH PHISH  d1 HOLDEN VDD VSS sg13g2_and2_1
+XGS2 S2     clki d2 cmpb VDD VSS sg13g2_nor3_1
+XGLA LATCH  clki d3 cmpb VDD VSS sg13g2_nor3_1
+XGST STROBE clki d4 cmpb VDD VSS sg13g2_nor3_1
+
+* ---------------------------------------------------------------------------
+* drive window
+* ---------------------------------------------------------------------------
+XGDW drv  clki d5 CLKLOST VDD VSS sg13g2_nor3_1
+XGND NDON  drv SLEWEN  VDD VSS sg13g2_and2_1
+XGLN LINON drv CLAMPEN VDD VSS sg13g2_and2_1
+
+* ---------------------------------------------------------------------------
+* missing-clock timer
+* ---------------------------------------------------------------------------
+* Every clock edge recharges CT to VDD, the bias sink on ITMR discharges it, and
+* CLKLOST rises about 14 us after the last edge.
+XGEP edge  clki d1 VDD VSS sg13g2_xor2_1
+XGEB edgeb edge VDD VSS sg13g2_inv_1
+XMPC ITMR edgeb VDD VDD sg13_lv_pmos w=2u l=0.13u
+XCT  ITMR VSS cap_cmim w=64u l=64u
+XGL1 lostb ITMR VDD VSS sg13g2_inv_1
+XGL2 CLKLOST lostb VDD VSS sg13g2_buf_1
+
+* wire loads
+CWCK clki VSS 20f
+CWD1 d1 VSS 10f
+CWST STROBE VSS 20f
+.ends kpc_clkgen

@@ -1,0 +1,83 @@
+* ============================================================================
+* kpc_comp.spice    sampled electrode comparator with StrongARM
+* ============================================================================
+.subckt kpc_comp VDDH VDD VSS WE RE VTH VCM VLCM PHIS PHISB S2 S2B RSTT LATCH TRIP
+
+* ---------------------------------------------------------------------------
+* sampling switches S_S and S_S'
+* ---------------------------------------------------------------------------
+XMSNA bpa PHIS  WE VSS  sg13_hv_nmos w=1u l=0.45u
+XMSPA bpa PHISB WE VDDH sg13_hv_pmos w=1u l=0.45u
+XMSNB bpb PHIS  RE VSS  sg13_hv_nmos w=1u l=0.45u
+XMSPB bpb PHISB RE VDDH sg13_hv_pmos w=1u l=0.45u
+
+* ---------------------------------------------------------------------------
+* reference switches S_2
+* ---------------------------------------------------------------------------
+* VTH and VCM reach S_2 through equal RC filters. The StrongARM kicks both top
+* plates by about 0.1 V when LATCH rises, and with bare pins the bottom plates
+* recover through 1 kohm on one side and 10 ohm on the other, which gave 7 mV
+* of systematic offset. Settling of the filter near the trip point is only a
+* gain error, because the bottom-plate step there is close to zero.
+XRFA VTH vthl VSS rhigh    w=0.5u  l=18.4u
+XRFB VCM vcml VSS rhigh    w=0.5u  l=18.4u
+XCFA vthl VSS     cap_cmim w=36.5u l=36.5u
+XCFB vcml VSS     cap_cmim w=36.5u l=36.5u
+
+XM2NA bpa S2  vthl VSS  sg13_hv_nmos w=0.5u l=1u
+XM2PA bpa S2B vthl VDDH sg13_hv_pmos w=0.5u l=1u
+XM2NB bpb S2  vcml VSS  sg13_hv_nmos w=0.5u l=1u
+XM2PB bpb S2B vcml VDDH sg13_hv_pmos w=0.5u l=1u
+
+* ---------------------------------------------------------------------------
+* sampling capacitors C_SAP and C_SAP', 500 fF
+* ---------------------------------------------------------------------------
+XCSA tpa bpa cap_cmim w=18.2u l=18.2u
+XCSB tpb bpb cap_cmim w=18.2u l=18.2u
+
+* top-plate reset
+XMRA tpa RSTT VLCM VSS sg13_lv_nmos w=1u l=0.13u
+XMRB tpb RSTT VLCM VSS sg13_lv_nmos w=1u l=0.13u
+
+* top-plate clamps
+XMCA VDD VLCM tpa VSS sg13_lv_nmos w=2u l=0.5u
+XMCB VDD VLCM tpb VSS sg13_lv_nmos w=2u l=0.5u
+
+* ---------------------------------------------------------------------------
+* StrongARM, PMOS input
+* ---------------------------------------------------------------------------
+XIL latb LATCH VDD VSS sg13g2_inv_2
+
+XMT  tail latb VDD  VDD sg13_lv_pmos w=4u  l=0.13u ng=2
+XM1A xa   tpa  tail VDD sg13_lv_pmos w=16u l=1u    ng=4
+XM1B xb   tpb  tail VDD sg13_lv_pmos w=16u l=1u    ng=4
+XM3A outa outb xa   VDD sg13_lv_pmos w=4u  l=0.5u
+XM3B outb outa xb   VDD sg13_lv_pmos w=4u  l=0.5u
+XM5A outa outb VSS  VSS sg13_lv_nmos w=2u  l=0.5u
+XM5B outb outa VSS  VSS sg13_lv_nmos w=2u  l=0.5u
+
+* precharge low
+XMPXA xa   latb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMPXB xb   latb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMPOA outa latb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMPOB outb latb VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* ---------------------------------------------------------------------------
+* SR latch, holds the decision through precharge
+* ---------------------------------------------------------------------------
+XNRA TRIP  outa tripb VDD VSS sg13g2_nor2_1
+XNRB tripb outb TRIP  VDD VSS sg13g2_nor2_1
+
+* ---------------------------------------------------------------------------
+* wire loads
+* ---------------------------------------------------------------------------
+CWBPA bpa  VSS 10f
+CWBPB bpb  VSS 10f
+CWTPA tpa  VSS 5f
+CWTPB tpb  VSS 5f
+CWXA  xa   VSS 2f
+CWXB  xb   VSS 2f
+CWOA  outa VSS 2f
+CWOB  outb VSS 2f
+CWTR  TRIP VSS 20f
+.ends kpc_comp

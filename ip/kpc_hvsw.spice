@@ -1,0 +1,34 @@
+* ============================================================================
+* kpc_hvsw.spice    electrode switch bank and hold capacitor
+* ============================================================================
+.subckt kpc_hvsw VDDH VSS WE RE VCM OTA VH ND NDB SREG SREGB SRECM SRECMB SLIN SLINB SH SHB
+
+* slewing pull-down ND
+* 40 um gives about 40 ohm at ss_cold, well inside the 100 ohm budget
+XMND WE ND VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
+
+* return electrode to VSS (stimulus)
+* carries up to 630 uA of full-scale stimulus
+XMREG RE SREG VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4
+
+* return electrode to VCM
+* source sits at 0.825 V, so it gets more width than ND for the same 100 ohm
+XMRCM RE SRECM VCM VSS sg13_hv_nmos w=60u l=0.45u ng=12
+
+* clamp output switch S_LIN
+XMLIN OTA SLIN WE VSS sg13_hv_nmos w=6u l=0.45u ng=2
+
+* hold switch S_H and half-size dummy
+* The dummy takes back half of the channel charge, so C_H keeps its sample.
+XMSH  WE SH VH VSS sg13_hv_nmos w=1u l=0.45u
+XMSHD VH SHB VH VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* hold capacitor C_H, 5 pF
+XCH VH VSS cap_cmim w=57.7u l=57.7u
+
+* wire loads
+CWWE WE  VSS 50f
+CWRE RE  VSS 50f
+CWVH VH  VSS 10f
+CWOT OTA VSS 20f
+.ends kpc_hvsw

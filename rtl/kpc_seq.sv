@@ -1,0 +1,126 @@
+// ============================================================================
+// kpc_seq.sv    stimulus and recovery sequencer
+// ============================================================================
+module kpc_seq (
+  input  logic       clk,
+  input  logic       strobe,
+  input  logic       en,
+  input  logic       vgood,
+  input  logic       clk_lost,
+  input  logic       start,
+  input  logic       trip_in,
+  input  logic [5:0] code,
+  input  logic [5:0] nstim,
+  input  logic [5:0] ngap,
+  input  logic [6:0] nrec,
+  output logic       re_vss,
+  output logic       re_vcm,
+  output logic [6:0] cell_on,
+  output logic       slew_en,
+  output logic       clamp_en,
+  output logic       cmp_en,
+  output logic       hold_en,
+  output logic       trip,
+  output logic       busy
+);
+
+  typedef enum logic [2:0] {
+    IDLE  = 3'd0,
+    STIM  = 3'd1,
+    GAP   = 3'd2,
+    SLEW  = 3'd3,
+    CLAMP = 3'd4
+  } state_t;
+
+  state_t     state;
+  logic [6:0] count;
+  logic [1:0] reset_sync;
+  logic       rst_n;
+  logic       recovering;
+  logic       trip_q;
+
+  // ---------------------------------------------------------------------------
+  // Reset
+  // ---------------------------------------------------------------------------
+  // Asserted at once by EN low, VDD not good or a lost clock, released on the
+  // second clock edge after all three clear. The sequencer therefore powers up
+  // in IDLE with every electrode switch open, whatever its flops held.
+  logic arst_n;
+  assign arst_n = en & vgood & ~clk_lost;
+
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) reset_sync <= 2'b00;
+    else         reset_sync <= {reset_sync[0], 1'b1};
+
+  assign rst_n = reset_sync[1];
+
+  // ---------------------------------------------------------------------------
+  // State and phase counter
+  // ---------------------------------------------------------------------------
+  logic [6:0] stim_len, gap_len, rec_len;
+  assign stim_len = (nstim == 6'd0) ? 7'd1 : {1'b0, nstim};
+  assign gap_len  = (ngap  == 6'd0) ? 7'd1 : {1'b0, ngap};
+  assign rec_len  = (nrec  == 7'd0) ? 7'd1 : nrec;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= IDLE;
+      count <= 7'd1;
+    end else begin
+      case (state)
+        IDLE:
+          if (start) begin
+            state <= STIM;
+            count <= 7'd1;
+          end
+        STIM:
+          if (count >= stim_len) begin
+            state <= GAP;
+            count <= 7'd1;
+          end else count <= count + 7'd1;
+        GAP:
+          if (count >= gap_len) begin
+            state <= SLEW;
+            count <= 7'd1;
+          end else count <= count + 7'd1;
+        SLEW, CLAMP:
+          if (count >= rec_len) begin
+            state <= IDLE;
+            count <= 7'd1;
+          end else begin
+            if (trip_q) state <= CLAMP;
+            count <= count + 7'd1;
+          end
+        default: begin
+          state <= IDLE;
+          count <= 7'd1;
+        end
+      endcase
+    end
+
+  assign recovering = (state == SLEW) | (state == CLAMP);
+
+  // ---------------------------------------------------------------------------
+  // Trip register
+  // ---------------------------------------------------------------------------
+  // Clocked by the strobe after LATCH, so SLEW hands over to CLAMP within the
+  // same period, before the drive window opens.
+  always_ff @(posedge strobe or negedge rst_n)
+    if (!rst_n)                           trip_q <= 1'b0;
+    else if (!recovering)                 trip_q <= 1'b0;
+    else if (state == SLEW && trip_in)    trip_q <= 1'b1;
+
+  // ---------------------------------------------------------------------------
+  // Outputs
+  // ---------------------------------------------------------------------------
+  assign re_vss   = en & ((state == STIM) | (state == GAP));
+  assign re_vcm   = en & ((state == IDLE) | recovering);
+  assign cell_on  = (state == STIM) ? {code[5] & code[4], code[5], code[5] | code[4], code[3:0]} : 7'd0;
+  assign slew_en  = (state == SLEW) & ~trip_q;
+  assign clamp_en = (state == CLAMP) | ((state == SLEW) & trip_q);
+  assign cmp_en   = (state == SLEW);
+  assign hold_en  = recovering;
+  assign trip     = trip_q;
+  assign busy     = (state != IDLE);
+
+endmodule
