@@ -26,8 +26,8 @@ RREF iref 0 10Meg
 VCK  ck0 0 pulse(0 {vdd} 10u 5n 5n 1u 10u)
 XCK1 ck1 ck0 vdd 0 sg13g2_inv_1
 XCK2 clk ck1 vdd 0 sg13g2_inv_2
-* START spans the CLK edge at 30 us
-VST  st0 0 pwl(0 0 25u 0 25.01u {vdd} 35u {vdd} 35.01u 0)
+* START spans the CLK edge at 50 us, after the reset synchroniser has released
+VST  st0 0 pwl(0 0 45u 0 45.01u {vdd} 55u {vdd} 55.01u 0)
 XST1 st1 st0 vdd 0 sg13g2_inv_1
 XST2 start st1 vdd 0 sg13g2_inv_1
 * EN tied high through the pad resistance
@@ -79,12 +79,15 @@ RTIE tw vcm 1G
 * run and figures
 * ---------------------------------------------------------------------------
 * The hold and top-plate nodes have no DC path, so a 1 Tohm shunt on every node
-* lets the operating point solve. It leaks C_H by 5 s time constants.
-.option rshunt=1e12
+* lets the operating point solve. It leaks C_H by 5 s time constants. Without
+* the 0.1 fF on every node the run stopped at clock edges during the pulse with
+* a time step of 6e-19 s. xtrtol keeps the default truncation tolerance, which
+* d_cosim would cut to 1.
+.option rshunt=1e12 cshunt=1e-16 xtrtol=7
 * The settling figures come from scripts/settle.tcl on channel.dat.
 .control
 save we re tw tr xdut.hold_en trip busy vddh vdd vddh#branch vdd#branch
-tran 50n 1230u 0 500n
+tran 50n 1250u 0 500n
 let diff = v(we) - v(re)
 let vc = v(we) - v(tw) + v(tr) - v(re)
 let psup = -(v(vddh)*vddh#branch + v(vdd)*vdd#branch)

@@ -53,6 +53,8 @@ XBTR  tripo trip vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
+* The trip point moved by 0.5 mV with the time step at reltol=1e-4.
+option reltol=1e-5
 save v(vdd) v(trip) v(latch) v(xdut.outa) v(xdut.outb)
 
 * ---------------------------------------------------------------------------

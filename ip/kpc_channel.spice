@@ -49,7 +49,7 @@ XLSSH VDDH VDD VSS phish clrh sh_h sh_hb kpc_ls
 * ---------------------------------------------------------------------------
 * phases
 * ---------------------------------------------------------------------------
-XCLK VDD VSS CLK slew_en clamp_en cmp_en hold_en itmr phisc phish rstt s2 latch
+XCLK VDD VSS EN CLK slew_en clamp_en cmp_en hold_en itmr phisc phish rstt s2 latch
 + strobe ndon linon clklost kpc_clkgen
 
 * ---------------------------------------------------------------------------

@@ -1,10 +1,10 @@
 * ============================================================================
 * kpc_clkgen.spice    recovery phases and missing-clock timer
 * ============================================================================
-.subckt kpc_clkgen VDD VSS CLK SLEWEN CLAMPEN CMPEN HOLDEN ITMR PHISC PHISH RSTT S2 LATCH STROBE NDON LINON CLKLOST
+.subckt kpc_clkgen VDD VSS EN CLK SLEWEN CLAMPEN CMPEN HOLDEN ITMR PHISC PHISH RSTT S2 LATCH STROBE NDON LINON CLKLOST
 
-* clock input
-XIN1 clkb CLK  VDD VSS sg13g2_inv_1
+* clock input, stopped in shutdown
+XIN1 clkb CLK EN VDD VSS sg13g2_nand2_1
 XIN2 clki clkb VDD VSS sg13g2_inv_2
 XIN3 cmpb CMPEN VDD VSS sg13g2_inv_1
 
@@ -15,7 +15,9 @@ XIN3 cmpb CMPEN VDD VSS sg13g2_inv_1
 XRD1 clki r1 VSS rhigh w=0.5u l=26.5u
 XCD1 r1 VSS cap_cmim w=25.8u l=25.8u
 XBD1 d1 r1 VDD VSS sg13g2_buf_1
-XRD2 d1 r2 VSS rhigh w=0.5u l=26.5u
+* later taps idle outside recovery, so STIM and GAP cost one stage per edge
+XGD1 d1g d1 HOLDEN VDD VSS sg13g2_and2_1
+XRD2 d1g r2 VSS rhigh w=0.5u l=26.5u
 XCD2 r2 VSS cap_cmim w=25.8u l=25.8u
 XBD2 d2 r2 VDD VSS sg13g2_buf_1
 XRD3 d2 r3 VSS rhigh w=0.5u l=106u

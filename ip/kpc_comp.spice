@@ -6,10 +6,10 @@
 * ---------------------------------------------------------------------------
 * sampling switches S_S and S_S'
 * ---------------------------------------------------------------------------
-XMSNA bpa PHIS  WE VSS  sg13_hv_nmos w=1u l=0.45u
-XMSPA bpa PHISB WE VDDH sg13_hv_pmos w=1u l=0.45u
-XMSNB bpb PHIS  RE VSS  sg13_hv_nmos w=1u l=0.45u
-XMSPB bpb PHISB RE VDDH sg13_hv_pmos w=1u l=0.45u
+XMSNA bpa PHIS  WE VSS  sg13_hv_nmos w=0.5u l=4u
+XMSPA bpa PHISB WE VDDH sg13_hv_pmos w=0.5u l=4u
+XMSNB bpb PHIS  RE VSS  sg13_hv_nmos w=0.5u l=4u
+XMSPB bpb PHISB RE VDDH sg13_hv_pmos w=0.5u l=4u
 
 * ---------------------------------------------------------------------------
 * reference switches S_2
@@ -42,11 +42,19 @@ XMRB tpb RSTT VLCM VSS sg13_lv_nmos w=1u l=0.13u
 * top-plate clamps
 XMCA VDD VLCM tpa VSS sg13_lv_nmos w=2u l=0.5u
 XMCB VDD VLCM tpb VSS sg13_lv_nmos w=2u l=0.5u
+XMDA VSS VLCM tpa VDD sg13_lv_pmos w=2u l=0.5u
+XMDB VSS VLCM tpb VDD sg13_lv_pmos w=2u l=0.5u
 
 * ---------------------------------------------------------------------------
 * StrongARM, PMOS input
 * ---------------------------------------------------------------------------
 XIL latb LATCH VDD VSS sg13g2_inv_2
+
+* Precharge is released about 0.3 ns after the tail turns on, and starts
+* with the tail turning off. The input pair draws its channel charge from
+* the drains, which dipped 0.3 V below VSS when both edges came together.
+XDL latd latb      VDD VSS sg13g2_dlygate4sd1_1
+XOR rstb latb latd VDD VSS sg13g2_or2_2
 
 XMT  tail latb VDD  VDD sg13_lv_pmos w=4u  l=0.13u ng=2
 XM1A xa   tpa  tail VDD sg13_lv_pmos w=16u l=1u    ng=4
@@ -57,10 +65,15 @@ XM5A outa outb VSS  VSS sg13_lv_nmos w=2u  l=0.5u
 XM5B outb outa VSS  VSS sg13_lv_nmos w=2u  l=0.5u
 
 * precharge low
-XMPXA xa   latb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMPXB xb   latb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMPOA outa latb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMPOB outb latb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMPXA xa   rstb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMPXB xb   rstb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMPOA outa rstb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMPOB outb rstb VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* output equaliser
+* The falling output kicked the other one 0.12 V below VSS through the
+* latch gates at the start of precharge.
+XMEQ  outa rstb outb VSS sg13_lv_nmos w=1u l=0.13u
 
 * ---------------------------------------------------------------------------
 * SR latch, holds the decision through precharge

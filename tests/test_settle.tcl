@@ -15,8 +15,8 @@ set misses {}
 # ---------------------------------------------------------------------------
 # synthetic channel records
 # ---------------------------------------------------------------------------
-# The waveform follows the bench: BUSY rises at 30 us, recovery starts at
-# 530 us, V_C decays as amplitude * exp(-(t - t0) / tau) and TRIP rises at
+# The waveform follows the bench: BUSY rises at 50 us, recovery starts at
+# 550 us, V_C decays as amplitude * exp(-(t - t0) / tau) and TRIP rises at
 # trip_at after t0. diff = pre + offset + V_C, where offset is the residual;
 # bump adds steps to diff alone, vc_bump to V_C and so to diff.
 proc write_record {path args} {
@@ -25,10 +25,10 @@ proc write_record {path args} {
         trip_dip {} bump {} vc_bump {} stop 1.3e-3 step 0.5e-6 sign 1
     }
     array set option $args
-    set t0 530e-6
+    set t0 550e-6
     set channel [open $path w]
     for {set t 0.0} {$t <= $option(stop)} {set t [expr {$t + $option(step)}]} {
-        set busy [expr {$t >= 30e-6 ? 1.2 : 0.0}]
+        set busy [expr {$t >= 50e-6 ? 1.2 : 0.0}]
         set rec  [expr {$t >= $t0 ? 1.2 : 0.0}]
         set vc 0.0
         if {$t >= $t0} {

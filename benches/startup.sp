@@ -1,0 +1,58 @@
+* kakpulseclamp bias start-up on a supply ramp
+* ============================================================================
+* startup.sp    bias start-up with EN during and after the ramp
+* ============================================================================
+.param vddh = 3.3
+.param ibias_v = 0
+
+* ---------------------------------------------------------------------------
+* two copies: EN with the supplies, and EN 30 us after them
+* ---------------------------------------------------------------------------
+* Both supplies ramp from 0 in 10 us, starting at 1 us.
+VDDH vddh 0 pwl(0 0 1u 0 11u {vddh})
+VDD  vdd  0 pwl(0 0 1u 0 11u {vdd})
+
+* EN follows VDD through the pad
+REA  vdd ena 1k
+XLEA vddh vdd 0 ena clrha enha enhba kpc_ls
+XBA  vddh vdd 0 ena enha enhba iba itma vlcma clrha vgooda kpc_bias
+VMA  iba ibna 0
+XOA  vddh 0 vcm vcm outa ibna enha enhba kpc_ota
+CTA  itma 0 6p
+
+* EN driven late through a kit buffer
+VENB enb0 0 pwl(0 0 40u 0 40.01u {vdd})
+XBEB enb enb0 vdd 0 sg13g2_buf_1
+XLEB vddh vdd 0 enb clrhb enhb enhbb kpc_ls
+XBB  vddh vdd 0 enb enhb enhbb ibb itmb vlcmb clrhb vgoodb kpc_bias
+VMB  ibb ibnb 0
+XOB  vddh 0 vcm vcm outb ibnb enhb enhbb kpc_ota
+CTB  itmb 0 6p
+
+* OTA common mode and output loads
+VCM  vcm 0 0.825
+COA  outa 0 1p
+COB  outb 0 1p
+
+* ---------------------------------------------------------------------------
+* run and figures
+* ---------------------------------------------------------------------------
+.control
+tran 20n 100u 0 200n
+let ia = -vma#branch
+let ib = -vmb#branch
+meas tran ia_end avg ia from=90u to=100u
+meas tran ib_end avg ib from=90u to=100u
+let erra = abs(ia/ia_end - 1)
+let errb = abs(ib/ib_end - 1)
+meas tran ten_a when v(ena)=0.6 rise=1
+meas tran ten_b when v(enb)=0.6 rise=1
+meas tran tset_a when erra=0.02 cross=last
+meas tran tset_b when errb=0.02 cross=last
+let t_start_ramp_us = (tset_a - ten_a)*1e6
+let t_start_late_us = (tset_b - ten_b)*1e6
+let t_start_us = max(t_start_ramp_us, t_start_late_us)
+let ibias_ua = ia_end*1e6
+print t_start_ramp_us t_start_late_us t_start_us ibias_ua
+.endc
+.end

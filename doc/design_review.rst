@@ -1,0 +1,144 @@
+==============================
+kakpulseclamp design review
+==============================
+
+1. Scope
+========
+
+The architecture was reviewed before design work by reading and hand
+calculation, with one numerical draw of IDAC unit errors and no circuit
+simulation. The cases below are the ones that held against the plan, with the
+fix that was built and the run or test that covers each. A second set of three
+cases was raised against the plan later and is entered in section 3.
+
+2. Findings of the architecture review
+======================================
+
+The table lists every finding with its failing case, severity, fix and the
+covering run. "Not built yet" means the fix is in the plan but no circuit or
+bench carries it in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain common-source output gives G of 11 to 17 mS, so the sampled
+       clamp multiplies the error by -0.6 to -1.5 per period and limit-cycles.
+     - serious
+     - G is set to about 3.4 mS. The second-review case in section 3 showed
+       that output degeneration leaves no headroom at VCM, so G is set in the
+       first stage by a resistive load (A1 about 23 dB) and the output NMOS
+       source stays at VSS. The class-A source is cascoded.
+     - Rows clamp_pole and loop_pm (loop bench), project row clamp_gain
+       (ota_offset bench prints G at every corner), channel residual rows.
+   * - R2
+     - A 1 Gohm tissue tie to VSS puts -8.2 mV on WE - RE in IDLE.
+     - serious
+     - The channel bench ties the tissue node to VCM, starts both double
+       layers at 0 V and takes the pre-pulse value as the mean over the last
+       IDLE period.
+     - Channel bench prints pre_pulse_mv, held by project row
+       pre_pulse_level (within 0.1 mV).
+   * - R3
+     - Nothing opened the IREF diode, so the 10 uA bench sink drew from VDDH in
+       shutdown.
+     - serious
+     - ENH opens the reference branch, pulls the unit gate line to VDDH and
+       ties IREF to VSS.
+     - Row shutdown_current, with the IREF sink left on in the shutdown
+       bench.
+   * - R4
+     - With VDDH up before VDD, level-shifter latches settle at random and can
+       short VCM to VSS or dump IDAC charge into WE.
+     - serious
+     - Built: a VDD-good detector in kpc_bias drives CLRH, which forces every
+       kpc_ls open and turns the IDAC off, and VGOOD holds the sequencer in
+       reset. Not built yet: the startup-bench cases with VDDH first and
+       their project rows.
+     - Pending (startup cases not built yet).
+   * - R5
+     - A clock stuck low in SLEW keeps ND on and removes 48 nC past balance.
+     - serious
+     - Built: the missing-clock timer in kpc_clkgen (bias current into a
+       cap_cmim, about 12 us) opens ND and S_LIN and resets the sequencer to
+       IDLE. Not built yet: the stopped-clock channel cases and their rows.
+     - Pending (stopped-clock cases not built yet).
+   * - R6
+     - With a unit sigma of 3 %, 26 % of 40-seed sets exceed 0.5 LSB DNL.
+     - serious
+     - 63 separate 16 um^2 unit instances (about 0.55 % sigma), no m=.
+     - Rows idac_dnl and idac_inl (40 samples).
+   * - M1
+     - The trip comes about 91 us after t0, and path resistance moves t10.
+     - minor
+     - The model is to take the slewing path resistance, latch offset and
+       IDAC current from block runs. t10 is taken on V_C.
+     - Channel bench prints t_trip_us and t10_us. Model not built yet.
+   * - M2
+     - 3 sigma of a 1.2 mV OTA offset plus 1.5 mV systematic exceeds 5 mV.
+     - minor
+     - OTA offset target 1.0 mV sigma.
+     - Row ota_offset_sigma (40 samples).
+   * - M3
+     - The output stage needs 41 uA at typical to keep 30 uA at ss_cold.
+     - minor
+     - Power budget carried with a 41 uA class-A source.
+     - Row power_recovery (channel bench).
+   * - M4
+     - No corner pairs low VDD with high VDDH, or fast with cold.
+     - minor
+     - Crossing runs before the corners close.
+     - Level shifter and bias crossings run by hand (design notes). Channel
+       crossings not run yet.
+   * - M5
+     - CI may need ten channel transients of 6 to 18 minutes.
+     - minor
+     - Faults aimed at short benches; channel wall time recorded.
+     - The planted OTA fault aims at the loop bench. Wall time in the README.
+   * - M6
+     - The 1.5 mV stretch latch offset may be out of reach.
+     - minor
+     - No change; stretch row.
+     - Stretch row latch_offset_sigma_stretch.
+
+3. Cases of the second review
+=============================
+
+Each case was checked with the shortest run that could show it. The table
+gives the result and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Result and fix
+     - Covered by
+   * - 1
+     - EN high while VDD ramps: the sequencer flops power up at random with
+       reset inactive and can start an unrequested pulse.
+     - Held for the plan. The sequencer now has an asynchronous reset from EN,
+       VGOOD and the missing-clock flag, released through a two-flop
+       synchroniser, so it comes up in IDLE with WE open. The level-shifter
+       clear and VGOOD come from the same detector.
+     - Icarus reset test from unknown flop states (seq bench), project row
+       seq_reset_safe, and row seq_reset.
+   * - 2
+     - Degenerating the class-A output to set G drops about 0.5 V, and with
+       Vdsat the output NMOS needs 0.84 V against 0.825 V at WE.
+     - Held (DC sweep of the degenerated device at all three corners). Fixed
+       as suggested: resistive first-stage load, output source at VSS.
+     - Rows loop_pm and clamp_pole, project row clamp_gain.
+   * - 3
+     - At V_C = 1.3 V the WE-side top plate is driven to about -0.68 V, and a
+       thin input device sees about 2 V.
+     - See the comparator entry of the design notes. Top-plate clamps are
+       placed in kpc_comp.
+     - Comparator overstress transient (design notes).
