@@ -114,4 +114,10 @@ Entries name the block and the run that showed the failure.
        shunt, slower clock edges and an offset clock all still stopped.
      - ``cshunt=1e-16`` (0.1 fF on every node, far below the wire loads) in
        the benches that hold the whole channel. Runs now pass the pulse.
+   * - At ff_hot the sequencer never left reset and no pulse was given.
+     - The missing-clock timer tripped in about 7 us, inside the 9 us low
+       phase of CLK, because the constant-gm current is 1.4 times typical at
+       ff_hot and the capacitor is 10 % low.
+     - The timer sink was cut to about 1/45 of the core current, so the timer
+       trips near 17 us at tt and 12 us at ff_hot.
 

@@ -30,8 +30,10 @@ XMEN nb   ENHB VSS  VSS  sg13_hv_nmos w=1u l=0.45u
 * ---------------------------------------------------------------------------
 * OTA bias sink, a copy of M1
 XMO1 IBOTA nb VSS VSS sg13_hv_nmos w=2u l=2u
-* missing-clock timer sink, about 1/30 of the core current
-XMO2 ITMR  nb VSS VSS sg13_hv_nmos w=0.3u l=10u
+* missing-clock timer sink, about 1/45 of the core current
+* The timer must outlast the 9 us low phase of CLK at ff_hot, where the core
+* runs 1.4 times typical, so it trips near 17 us at tt and 12 us at ff_hot.
+XMO2 ITMR  nb VSS VSS sg13_hv_nmos w=0.3u l=14u
 
 * latch common mode VLCM = VDD/2, 3 uA from VDD
 XRL1 VDD  VLCM VSS rhigh w=0.5u l=74u

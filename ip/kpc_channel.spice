@@ -57,7 +57,10 @@ XCLK VDD VSS EN CLK slew_en clamp_en cmp_en hold_en itmr phisc phish rstt s2 lat
 * ---------------------------------------------------------------------------
 * kpc_seq runs in Verilator through d_cosim. Its inputs are read by bridges at
 * VDD/2 and every output is redriven by a kit buffer. d_cosim takes the first
-* node of each list as the vector's most significant bit.
+* node of each list as the vector's most significant bit. The 10 ns output delay
+* and 5 ns bridge edges stand for the flops and their buffers. With the 1 ns
+* defaults the channel run stopped at clock and switch events with a 6e-19 s
+* time step.
 XBTR tripb tripc VDD VSS sg13g2_buf_1
 XBCK clkd  CLK   VDD VSS sg13g2_buf_1
 ADIN [NREC6 NREC5 NREC4 NREC3 NREC2 NREC1 NREC0 NGAP5 NGAP4 NGAP3 NGAP2 NGAP1
@@ -74,12 +77,12 @@ ASEQ [d_nrec6 d_nrec5 d_nrec4 d_nrec3 d_nrec2 d_nrec1 d_nrec0 d_ngap5 d_ngap4 d_
 + d_strobe d_clk]
 + [d_busy d_trip_q d_hold d_cmp d_clamp d_slew d_cell6 d_cell5
 + d_cell4 d_cell3 d_cell2 d_cell1 d_cell0 d_re_vcm d_re_vss] kpc_seq
-.model kpc_seq d_cosim simulation="$ROOT/build/cosim/kpc_seq_cosim.so"
+.model kpc_seq d_cosim simulation="$ROOT/build/cosim/kpc_seq_cosim.so" delay=10n
 ADOUT [d_busy d_trip_q d_hold d_cmp d_clamp d_slew d_cell6 d_cell5
 + d_cell4 d_cell3 d_cell2 d_cell1 d_cell0 d_re_vcm d_re_vss]
 + [a_busy a_trip a_hold a_cmp a_clamp a_slew a_cell6 a_cell5
 + a_cell4 a_cell3 a_cell2 a_cell1 a_cell0 a_re_vcm a_re_vss] kpc_seq_out
-.model kpc_seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model kpc_seq_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
 XBO0 re_vss   a_re_vss VDD VSS sg13g2_buf_1
 XBO1 re_vcm   a_re_vcm VDD VSS sg13g2_buf_1
 XBO2 cell0    a_cell0  VDD VSS sg13g2_buf_1

@@ -53,7 +53,7 @@ XGLN LINON drv CLAMPEN VDD VSS sg13g2_and2_1
 * missing-clock timer
 * ---------------------------------------------------------------------------
 * Every clock edge recharges CT to VDD, the bias sink on ITMR discharges it, and
-* CLKLOST rises about 14 us after the last edge.
+* CLKLOST rises 12 to 22 us after the last edge over the corners.
 XGEP edge  clki d1 VDD VSS sg13g2_xor2_1
 XGEB edgeb edge VDD VSS sg13g2_inv_1
 XMPC ITMR edgeb VDD VDD sg13_lv_pmos w=2u l=0.13u

@@ -6,6 +6,10 @@
 * ---------------------------------------------------------------------------
 * sampling switches S_S and S_S'
 * ---------------------------------------------------------------------------
+* Long channels keep the bottom-plate edge slow when PHIS closes on a far
+* electrode, so the top-plate reset can hold the top plate. The 30 to
+* 130 kohm over the normal electrode range gives a time constant below
+* 70 ns against the 950 ns sampling window.
 XMSNA bpa PHIS  WE VSS  sg13_hv_nmos w=0.5u l=4u
 XMSPA bpa PHISB WE VDDH sg13_hv_pmos w=0.5u l=4u
 XMSNB bpb PHIS  RE VSS  sg13_hv_nmos w=0.5u l=4u
@@ -14,11 +18,12 @@ XMSPB bpb PHISB RE VDDH sg13_hv_pmos w=0.5u l=4u
 * ---------------------------------------------------------------------------
 * reference switches S_2
 * ---------------------------------------------------------------------------
-* VTH and VCM reach S_2 through equal RC filters. The StrongARM kicks both top
-* plates by about 0.1 V when LATCH rises, and with bare pins the bottom plates
-* recover through 1 kohm on one side and 10 ohm on the other, which gave 7 mV
-* of systematic offset. Settling of the filter near the trip point is only a
-* gain error, because the bottom-plate step there is close to zero.
+* VTH and VCM reach S_2 through equal RC filters (50 kohm, 2 pF). The
+* StrongARM kicks both top plates by about 0.1 V when LATCH rises, and the
+* bare pins let the bottom plates recover through 1 kohm on one side and
+* 10 ohm on the other, a 7 mV systematic offset. Near the trip point the
+* bottom-plate step is close to zero, so incomplete filter settling there
+* is a gain error and not an offset.
 XRFA VTH vthl VSS rhigh    w=0.5u  l=18.4u
 XRFB VCM vcml VSS rhigh    w=0.5u  l=18.4u
 XCFA vthl VSS     cap_cmim w=36.5u l=36.5u
@@ -30,8 +35,9 @@ XM2NB bpb S2  vcml VSS  sg13_hv_nmos w=0.5u l=1u
 XM2PB bpb S2B vcml VDDH sg13_hv_pmos w=0.5u l=1u
 
 * ---------------------------------------------------------------------------
-* sampling capacitors C_SAP and C_SAP', 500 fF
+* sampling capacitors C_SAP and C_SAP', top plate toward the latch
 * ---------------------------------------------------------------------------
+* 331 um^2 at 1.5 fF/um^2 for 500 fF
 XCSA tpa bpa cap_cmim w=18.2u l=18.2u
 XCSB tpb bpb cap_cmim w=18.2u l=18.2u
 
@@ -40,6 +46,9 @@ XMRA tpa RSTT VLCM VSS sg13_lv_nmos w=1u l=0.13u
 XMRB tpb RSTT VLCM VSS sg13_lv_nmos w=1u l=0.13u
 
 * top-plate clamps
+* Followers from VLCM hold each top plate between 0 V and 1.1 V when the
+* electrode sits far from the trip point. Near the trip point both top
+* plates sit at VLCM, where each clamp leaks about 60 pA at tt.
 XMCA VDD VLCM tpa VSS sg13_lv_nmos w=2u l=0.5u
 XMCB VDD VLCM tpb VSS sg13_lv_nmos w=2u l=0.5u
 XMDA VSS VLCM tpa VDD sg13_lv_pmos w=2u l=0.5u
@@ -52,10 +61,11 @@ XIL latb LATCH VDD VSS sg13g2_inv_2
 
 * Precharge is released about 0.3 ns after the tail turns on, and starts
 * with the tail turning off. The input pair draws its channel charge from
-* the drains, which dipped 0.3 V below VSS when both edges came together.
+* its drains, which dipped 0.3 V below VSS when both edges came together.
 XDL latd latb      VDD VSS sg13g2_dlygate4sd1_1
 XOR rstb latb latd VDD VSS sg13g2_or2_2
 
+* input pair 16 um^2 each, 0.8 mV sigma at the gates
 XMT  tail latb VDD  VDD sg13_lv_pmos w=4u  l=0.13u ng=2
 XM1A xa   tpa  tail VDD sg13_lv_pmos w=16u l=1u    ng=4
 XM1B xb   tpb  tail VDD sg13_lv_pmos w=16u l=1u    ng=4
@@ -76,7 +86,7 @@ XMPOB outb rstb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMEQ  outa rstb outb VSS sg13_lv_nmos w=1u l=0.13u
 
 * ---------------------------------------------------------------------------
-* SR latch, holds the decision through precharge
+* SR latch
 * ---------------------------------------------------------------------------
 XNRA TRIP  outa tripb VDD VSS sg13g2_nor2_1
 XNRB tripb outb TRIP  VDD VSS sg13g2_nor2_1

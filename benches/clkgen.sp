@@ -1,0 +1,70 @@
+* kakpulseclamp recovery phases and missing-clock timer
+* ============================================================================
+* clkgen.sp    phase timing, non-overlap and timer trip
+* ============================================================================
+.param vddh = 3.3
+
+* ---------------------------------------------------------------------------
+* supplies, bias and enables
+* ---------------------------------------------------------------------------
+VDDH vddh 0 {vddh}
+VDD  vdd  0 {vdd}
+REN  vdd en 1k
+XLS  vddh vdd 0 en clrh enh enhb kpc_ls
+XB   vddh vdd 0 en enh enhb ibota itmr vlcm clrh vgood kpc_bias
+XOTA vddh 0 vcm vcm otaout ibota enh enhb kpc_ota
+VCM  vcm 0 0.825
+COT  otaout 0 1p
+
+* sequencer outputs in SLEW, through kit buffers
+RSL  vdd slew0 1k
+XBSL slew slew0 vdd 0 sg13g2_buf_1
+RCL  clamp0 0 1k
+XBCL clamp clamp0 vdd 0 sg13g2_buf_1
+XBCE cmpen slew0 vdd 0 sg13g2_buf_1
+XBHE holden slew0 vdd 0 sg13g2_buf_1
+
+* CLK: three periods, then held low
+VCK  ck0 0 pulse(0 {vdd} 2u 5n 5n 1u 10u 3)
+XCK1 ck1 ck0 vdd 0 sg13g2_inv_1
+XCK2 ck  ck1 vdd 0 sg13g2_inv_2
+
+* ---------------------------------------------------------------------------
+* phase generator and its loads
+* ---------------------------------------------------------------------------
+XC vdd 0 en ck slew clamp cmpen holden itmr phisc phish rstt s2 latch strobe ndon linon clklost kpc_clkgen
+XL1 vddh vdd 0 phisc clrh phisc_h phisc_hb kpc_ls
+XL2 vddh vdd 0 phish clrh phish_h phish_hb kpc_ls
+XL3 vddh vdd 0 s2 clrh s2_h s2_hb kpc_ls
+XL4 vddh vdd 0 ndon clrh nd_h nd_hb kpc_ls
+XL5 vddh vdd 0 linon clrh lin_h lin_hb kpc_ls
+CRS rstt 0 20f
+CLA latch 0 30f
+CST strobe 0 10f
+CLO clklost 0 10f
+
+* ---------------------------------------------------------------------------
+* run and figures
+* ---------------------------------------------------------------------------
+.control
+tran 10n 60u 0 100n
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran t_phis   trig v(ck) val=$&half fall=2 targ v(phisc) val=$&half fall=2
+meas tran t_s2     trig v(ck) val=$&half fall=2 targ v(s2) val=$&half rise=2
+meas tran t_latch  trig v(ck) val=$&half fall=2 targ v(latch) val=$&half rise=2
+meas tran t_strobe trig v(ck) val=$&half fall=2 targ v(strobe) val=$&half rise=2
+meas tran t_drive  trig v(ck) val=$&half fall=2 targ v(ndon) val=$&half rise=2
+meas tran t_ndoff  trig v(ck) val=$&half rise=3 targ v(ndon) val=$&half fall=2
+meas tran t_phon   trig v(ck) val=$&half rise=3 targ v(phisc) val=$&half rise=3
+meas tran t_last   when v(ck)={vdd/2} fall=3
+meas tran t_lost   when v(clklost)=$&half rise=1 td=$&t_last
+let phis_ns = t_phis*1e9
+let s2_ns = t_s2*1e9
+let latch_ns = t_latch*1e9
+let strobe_ns = t_strobe*1e9
+let drive_ns = t_drive*1e9
+let nonoverlap_ns = min(t_s2 - t_phis, t_phon - t_ndoff)*1e9
+let lost_us = (t_lost - t_last)*1e6
+print phis_ns s2_ns latch_ns strobe_ns drive_ns nonoverlap_ns lost_us
+.endc
+.end
