@@ -81,9 +81,8 @@ RTIE tw vcm 1G
 * The hold and top-plate nodes have no DC path, so a 1 Tohm shunt on every node
 * lets the operating point solve. It leaks C_H by 5 s time constants. Without
 * the 0.1 fF on every node the run stopped at clock edges during the pulse with
-* a time step of 6e-19 s. xtrtol keeps the default truncation tolerance, which
-* d_cosim would cut to 1.
-.option rshunt=1e12 cshunt=1e-16 xtrtol=7
+* a time step of 6e-19 s.
+.option rshunt=1e12 cshunt=1e-16
 * The settling figures come from scripts/settle.tcl on channel.dat.
 .control
 save we re tw tr xdut.hold_en trip busy vddh vdd vddh#branch vdd#branch

@@ -73,6 +73,59 @@ Entries name the block and the run that showed the failure.
      - V_H of the sampled copy floated.
      - S_H is closed from t = 0 in that bench.
 
+1.3 kpc_comp
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 7.15 mV of systematic offset.
+     - LATCH kicks both top plates by about 0.13 V, and the bottom plates
+       recovered through 1 kohm (VTH) on one side and 10 ohm (VCM) on the
+       other.
+     - Equal RC filters (50 kohm rhigh, 2 pF) on VTH and VCM inside the block.
+       The offset fell to about 0.5 mV.
+   * - The trip point moved by 0.5 mV with the time step.
+     - Numerical error at reltol = 1e-4 in the bisection runs.
+     - The latch_offset bench sets reltol = 1e-5; 0.5, 0.4 and 0.3 ns steps
+       then agree.
+   * - A top plate was kicked to 1.59 V when the sampling switches closed on a
+       far electrode.
+     - Short sampling switches coupled the electrode step into the plate.
+     - L = 4 um sampling switches and a PMOS clamp on each top plate bring it
+       to 1.06 V at tt.
+   * - The input-pair drains dipped to -0.31 V when LATCH rose.
+     - The pair drew its channel charge from the precharged drains.
+     - Precharge is released about 0.3 ns after the tail turns on.
+   * - The outputs dipped to -0.12 V at the start of precharge, putting 1.51 V
+       on lv PMOS at ff_hot.
+     - The falling output coupled through the latch gates.
+     - An NMOS equaliser joins the outputs during precharge.
+
+1.4 kpc_bias and kpc_clkgen
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - CLRH stayed high with VDD at 1.2 V, and VDDH drew 112 uA.
+     - The pull-up of the VDD-good detector was stronger than its VDD-gated
+       NMOS, so the node sat mid-rail and the inverters after it conducted.
+     - A 0.3u/4u NMOS against a 0.15u/60u PMOS. VDD good is now seen between
+       0.71 and 0.93 V over the crossings, with 0.25 uA of static current.
+   * - The bias core ran at 25 uA.
+     - The first source resistor was sized from a hand estimate of k'.
+     - rppd length raised from 42 to 67 um: 11.5 uA at tt, 9.1 uA at ss_cold,
+       16.1 uA at ff_hot.
+
 2. Channel
 ==========
 
@@ -102,18 +155,19 @@ Entries name the block and the run that showed the failure.
    * - The first channel runs took 1 ns steps throughout.
      - ngspice caps the step at the print step when no maximum is given.
      - Every transient gives its own maximum step.
-   * - With d_cosim in the netlist, the channel took twice the time points.
-     - ngspice cuts the truncation tolerance to 1 when XSPICE devices are
-       present.
-     - ``xtrtol=7`` in the channel bench keeps the default.
-   * - The channel run stopped with a 6e-19 s time step at clock edges during
-       the pulse (at 270, 280 or 320 us, moving with the solver options). It
-       ran through when the IDAC drove a fixed source instead of WE.
-     - Not isolated further. Gear or trapezoidal integration, a looser
-       relative tolerance, more Newton iterations, a larger gmin, a stronger
-       shunt, slower clock edges and an offset clock all still stopped.
-     - ``cshunt=1e-16`` (0.1 fF on every node, far below the wire loads) in
-       the benches that hold the whole channel. Runs now pass the pulse.
+   * - The channel run stopped with a 6e-19 s time step, first at clock
+       edges during the pulse and then, once that was mended, where the drive
+       window opens or LATCH rises in recovery ("trouble with node vcm" or
+       "vth"). The pulse phase ran through when the IDAC drove a fixed source
+       instead of WE.
+     - Not isolated. Trapezoidal integration, a looser relative tolerance,
+       more Newton iterations, a larger gmin, a stronger shunt, KLU, slower
+       clock edges and an offset clock each still stopped somewhere.
+     - Three changes together let the runs through: 0.1 fF on every node
+       (``cshunt=1e-16``, far below the wire loads), a 10 ns output delay on
+       d_cosim with 5 ns bridge edges (standing for the flops and their
+       buffers), and ngspice's own truncation tolerance for XSPICE (trtol 1).
+       An override to trtol 7 halved the time points but stopped at ff_hot.
    * - At ff_hot the sequencer never left reset and no pulse was given.
      - The missing-clock timer tripped in about 7 us, inside the 9 us low
        phase of CLK, because the constant-gm current is 1.4 times typical at

@@ -139,6 +139,10 @@ gives the result and what was done.
    * - 3
      - At V_C = 1.3 V the WE-side top plate is driven to about -0.68 V, and a
        thin input device sees about 2 V.
-     - See the comparator entry of the design notes. Top-plate clamps are
-       placed in kpc_comp.
-     - Comparator overstress transient (design notes).
+     - Held for the plan. Each top plate has an lv NMOS follower (gate at
+       VLCM, drain at VDD) and an lv PMOS follower (gate at VLCM, drain at
+       VSS), both off near the trip point, and the sampling switches are long
+       (L = 4 um) to limit the kick when they close on a far electrode. The
+       top plates stay between 0.02 and 1.06 V at WE - RE = 1.4 V.
+     - comp_stress bench, project row comp_thin_gate_stress (margin against
+       1.1 VDD at every corner).
