@@ -86,7 +86,7 @@ RTIE tw vcm 1G
 * The settling figures come from scripts/settle.tcl on channel.dat.
 .control
 save we re tw tr xdut.hold_en trip busy vddh vdd vddh#branch vdd#branch
-tran 50n 1250u 0 500n
+tran 50n 1265u 0 500n
 let diff = v(we) - v(re)
 let vc = v(we) - v(tw) + v(tr) - v(re)
 let psup = -(v(vddh)*vddh#branch + v(vdd)*vdd#branch)
