@@ -14,26 +14,19 @@ RREF     iref      vss       10meg
 * ---------------------------------------------------------------------------
 * Level-shifted controls, code 63
 * ---------------------------------------------------------------------------
-VENH     enh_drive   0       {vddh}
-VENHB    enhb_drive  0       0
-VON      on_drive    0       {vddh}
-VONB     onb_drive   0       0
-RENH     enh_drive   enh     1k
-RENHB    enhb_drive  enhb    1k
-RON0     on_drive    on0     1k
-RON1     on_drive    on1     1k
-RON2     on_drive    on2     1k
-RON3     on_drive    on3     1k
-RON4     on_drive    on4     1k
-RON5     on_drive    on5     1k
-RON6     on_drive    on6     1k
-RONB0    onb_drive   onb0    1k
-RONB1    onb_drive   onb1    1k
-RONB2    onb_drive   onb2    1k
-RONB3    onb_drive   onb3    1k
-RONB4    onb_drive   onb4    1k
-RONB5    onb_drive   onb5    1k
-RONB6    onb_drive   onb6    1k
+* Each control comes through its own kpc_ls from a 1.2 V logic high, as in
+* the channel.
+VVDD     vdd       0         {vdd}
+RLOGIC   vdd       logic     1k
+RCLR     clrh      vss       1k
+XLSEN    vddh vdd vss logic clrh enh enhb kpc_ls
+XLSC0    vddh vdd vss logic clrh on0 onb0 kpc_ls
+XLSC1    vddh vdd vss logic clrh on1 onb1 kpc_ls
+XLSC2    vddh vdd vss logic clrh on2 onb2 kpc_ls
+XLSC3    vddh vdd vss logic clrh on3 onb3 kpc_ls
+XLSC4    vddh vdd vss logic clrh on4 onb4 kpc_ls
+XLSC5    vddh vdd vss logic clrh on5 onb5 kpc_ls
+XLSC6    vddh vdd vss logic clrh on6 onb6 kpc_ls
 
 * ---------------------------------------------------------------------------
 * Device under test
