@@ -61,20 +61,20 @@ CLAMP   VCM          OTA in drive window   C_H tracks in phase   idle
 -------------------
 
 Each 10 us period of SLEW and CLAMP is cut into phases by kpc_clkgen from CLK
-with RC taps on kit cells. The table gives the typical times from the CLK
-edge named, from the schematic of kpc_clkgen at tt.
+with RC taps on kit cells. The table gives the times from the CLK edge named,
+from the clkgen bench on the schematic at tt (CI run of commit 7a36aad).
 
 =============================== ======================= ==========
 Event                           Edge                    Time
 =============================== ======================= ==========
 ND and S_LIN open               CLK rising              at once
-sampling and top-plate reset    CLK rising              69 ns
+sampling and top-plate reset    CLK rising              64 ns
 top-plate reset opens (sample)  CLK falling             at once
-sampling switches open          CLK falling             69 ns
-S_2 to VTH and VCM              CLK falling             129 ns
-LATCH                           CLK falling             346 ns
-strobe of the trip register     CLK falling             465 ns
-drive window opens              CLK falling             589 ns
+sampling switches open          CLK falling             61 ns
+S_2 to VTH and VCM              CLK falling             122 ns
+LATCH                           CLK falling             341 ns
+strobe of the trip register     CLK falling             460 ns
+drive window opens              CLK falling             578 ns
 =============================== ======================= ==========
 
 A missing-clock timer (a bias current into 6 pF, recharged at every CLK edge)
@@ -83,7 +83,36 @@ opens ND and S_LIN and resets the sequencer when no edge comes for 12 to 22 us.
 4. Characteristics
 ==================
 
-CHARACTERISTICS_TABLE
+The characteristics below come from ``signoff run signoff/kakpulseclamp.toml``
+on commit 7a36aad (the CI run of 2026-12-23). All figures are from the
+schematic, with estimated wire loads. The comparator is not yet extracted and
+the real-number model is not built, so no figure is from a layout or the
+model. Corners are tt (27 C, 1.2 V, 3.3 V), ss_cold (0 C, 1.08 V, 2.97 V) and
+ff_hot (85 C, 1.32 V, 3.63 V). Mismatch figures are 40 fixed-seed samples at tt.
+
+=================================== ============== ========================== =========
+Parameter                           Limit          tt / ss_cold / ff_hot      Unit
+=================================== ============== ========================== =========
+Residual WE - RE, 600 us after t0   5 max          0.042 / 0.050 / 0.199      mV
+Residual WE - RE, 700 us (stretch)  1 max (tt)     0.042                      mV
+Time from t0 to TRIP                               91.5 / 91.6 / 91.3         us
+Time from t0 to abs(V_C) < 10 mV                   101.9 / 88.0 / 109.0       us
+Latch offset sigma                  3 max          1.99                       mV
+Clamp OTA offset sigma              1.5 max        0.86                       mV
+Clamp transconductance G            2 to 6.8       3.40 / 4.02 / 2.50         mS
+Sampled clamp pole                  0 to 0.9       0.25 / 0.08 / 0.49
+Continuous clamp phase margin       60 min         80.2 / 77.7 / 85.4         deg
+IDAC DNL, worst of 40               0.5 max        0.109                      LSB
+IDAC INL, worst of 40               0.5 max        0.082                      LSB
+IDAC full scale, 0 to 2.2 V         598.5 to 661.5 641.3 / 638.4 / 644.2 min  uA
+Bias start-up from EN               20 max         3.96 / 3.54 / 4.26         us
+Power during recovery               300 max (tt)   338 (unmet)                uW
+Shutdown current at 85 C            5 max          0.30 / 0.19 / 0.62         uA
+=================================== ============== ========================== =========
+
+While S_LIN is open the clamp OTA output rests at a rail, so each closure
+gives WE - RE a brief kick. In the period that ends 600 us after t0 the peak
+excursion is 44 mV at tt, while the period mean is 0.042 mV.
 
 5. Passive recharge
 ===================

@@ -66,9 +66,11 @@ bench carries it in this release.
      - A clock stuck low in SLEW keeps ND on and removes 48 nC past balance.
      - serious
      - Built: the missing-clock timer in kpc_clkgen (bias current into a
-       cap_cmim, about 12 us) opens ND and S_LIN and resets the sequencer to
-       IDLE. Not built yet: the stopped-clock channel cases and their rows.
-     - Pending (stopped-clock cases not built yet).
+       cap_cmim, 12 to 22 us over the corners) opens ND and S_LIN and resets
+       the sequencer to IDLE. Not built yet: the stopped-clock channel cases
+       and their rows.
+     - Project row missing_clock_timer (clkgen bench). Stopped-clock cases
+       pending.
    * - R6
      - With a unit sigma of 3 %, 26 % of 40-seed sets exceed 0.5 LSB DNL.
      - serious
