@@ -111,7 +111,7 @@ Shutdown current at 85 C            5 max          0.30 / 0.19 / 0.62         uA
 =================================== ============== ========================== =========
 
 While S_LIN is open the clamp OTA output rests at a rail, so each closure
-gives WE - RE a brief kick. In the period that ends 600 us after t0 the peak
+gives WE - RE a short kick. In the period that ends 600 us after t0 the peak
 excursion is 44 mV at tt, while the period mean is 0.042 mV.
 
 5. Passive recharge

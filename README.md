@@ -61,7 +61,7 @@ marked as the project's own are not in the specification.
 
 The channel bench also prints the figures below at tt. t0 is the end of the gap, and t10 is taken on
 the double-layer voltage. The peak is the largest excursion of WE - RE from its pre-pulse value in
-the period that ends 600 us after t0. It comes from the brief kick at every S_LIN closure, while the
+the period that ends 600 us after t0. It comes from the short kick at every S_LIN closure, while the
 mean over that period is the residual above.
 
 | figure | tt | ss_cold | ff_hot |
