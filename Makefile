@@ -30,8 +30,7 @@ cosim: $(COSIM)
 # ---------------------------------------------------------------------------
 # tests
 # ---------------------------------------------------------------------------
-test: test-settle $(BUILD)/rtl/tb_kpc_seq_reset
-	vvp -n $(BUILD)/rtl/tb_kpc_seq_reset | tee $(BUILD)/rtl/reset.log
+test: test-settle seq-reset
 	grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/reset.log
 	grep -q '^reset_failures = 0$$' $(BUILD)/rtl/reset.log
 
@@ -43,7 +42,7 @@ $(BUILD)/rtl/tb_kpc_seq_reset: rtl/kpc_seq.sv tests/rtl/tb_kpc_seq_reset.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 seq-reset: $(BUILD)/rtl/tb_kpc_seq_reset
-	vvp -n $<
+	vvp -n $< | tee $(BUILD)/rtl/reset.log
 
 # ---------------------------------------------------------------------------
 # runs

@@ -185,20 +185,19 @@ proc main {argv} {
     set peak [window_peak $times $diff [expr {$end - $period}] $end $pre]
     puts [format "peak_600_mv = %.6g" [expr {1e3 * $peak}]]
 
-    set trip [first_rise $times [dict get $record trip] $high $t0]
-    if {$trip eq ""} {
-        puts stderr "settle: TRIP never rose after recovery started"
-        puts "t_trip_us = nan"
-    } else {
-        puts [format "t_trip_us = %.6g" [expr {1e6 * ($trip - $t0)}]]
-    }
+    report_time t_trip_us [first_rise $times [dict get $record trip] $high $t0] $t0 \
+        "TRIP never rose after recovery started"
+    report_time t10_us [settled_from $times [dict get $record vc] $band $t0] $t0 \
+        "the double-layer voltage ends outside the band"
+}
 
-    set settled [settled_from $times [dict get $record vc] $band $t0]
-    if {$settled eq ""} {
-        puts stderr "settle: the double-layer voltage ends outside the band"
-        puts "t10_us = nan"
+# A time after t0 in us, or nan with the reason on stderr when there is none.
+proc report_time {name time t0 reason} {
+    if {$time eq ""} {
+        puts stderr "settle: $reason"
+        puts "$name = nan"
     } else {
-        puts [format "t10_us = %.6g" [expr {1e6 * ($settled - $t0)}]]
+        puts [format "%s = %.6g" $name [expr {1e6 * ($time - $t0)}]]
     }
 }
 
