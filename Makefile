@@ -33,6 +33,7 @@ cosim: $(COSIM)
 test: test-settle seq-reset
 	grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/reset.log
 	grep -q '^reset_failures = 0$$' $(BUILD)/rtl/reset.log
+	grep -q '^pulse_failures = 0$$' $(BUILD)/rtl/reset.log
 
 test-settle:
 	tclsh tests/test_settle.tcl

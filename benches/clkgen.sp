@@ -11,7 +11,7 @@ VDDH vddh 0 {vddh}
 VDD  vdd  0 {vdd}
 REN  vdd en 1k
 XLS  vddh vdd 0 en clrh enh enhb kpc_ls
-XB   vddh vdd 0 en enh enhb ibota itmr vlcm clrh vgood kpc_bias
+XB   vddh vdd 0 en enh enhb ibota vlcm clrh vgood kpc_bias
 XOTA vddh 0 vcm vcm otaout ibota enh enhb kpc_ota
 VCM  vcm 0 0.825
 COT  otaout 0 1p
@@ -32,7 +32,7 @@ XCK2 ck  ck1 vdd 0 sg13g2_inv_2
 * ---------------------------------------------------------------------------
 * phase generator and its loads
 * ---------------------------------------------------------------------------
-XC vdd 0 en ck slew clamp cmpen holden itmr phisc phish rstt s2 latch strobe ndon linon clklost kpc_clkgen
+XC vdd 0 en ck slew clamp cmpen holden phisc phish rstt s2 latch strobe ndon linon clklost kpc_clkgen
 XL1 vddh vdd 0 phisc clrh phisc_h phisc_hb kpc_ls
 XL2 vddh vdd 0 phish clrh phish_h phish_hb kpc_ls
 XL3 vddh vdd 0 s2 clrh s2_h s2_hb kpc_ls

@@ -49,7 +49,8 @@ XLS2  vddh vdd 0 s2l  0 s2   s2b   kpc_ls
 * ---------------------------------------------------------------------------
 * comparator and its load
 * ---------------------------------------------------------------------------
-XDUT  vddh vdd 0 we re vth vcm vlcm phis phisb s2 s2b rstt latch trip kpc_comp
+XREF  0 vth vcm vthf vcmf kpc_cref
+XDUT  vddh vdd 0 we re vthf vcmf vlcm phis phisb s2 s2b rstt latch trip kpc_comp
 
 * ---------------------------------------------------------------------------
 * run and figures

@@ -31,7 +31,7 @@ XLSHA vddh vdd 0 vonr voff ash   ashb   kpc_ls
 IBNA  aibn   0      {ibias}
 RIBNA aibn   0      10meg
 XOTAA vddh 0 ainp vcm aota aibn enh enhb kpc_ota
-XSWA  vddh 0 awe are vcm aota avh nd ndb sreg sregb srecm srecmb aslin aslinb ash ashb kpc_hvsw
+XSWA  vddh 0 awe are vcm aota avh nd ndb sreg sregb srecm srecmb aslin aslinb ash ashb voff kpc_hvsw
 VINJ  ainp   avh    dc 0 ac 1
 
 * electrode load
@@ -57,7 +57,7 @@ XLLNB vddh vdd 0 lnin voff bslin bslinb kpc_ls
 IBNB  bibn   0      {ibias}
 RIBNB bibn   0      10meg
 XOTAB vddh 0 bvh vcm bota bibn enh enhb kpc_ota
-XSWB  vddh 0 bwe bre vcm bota bvh nd ndb sreg sregb srecm srecmb bslin bslinb bsh bshb kpc_hvsw
+XSWB  vddh 0 bwe bre vcm bota bvh nd ndb sreg sregb srecm srecmb bslin bslinb bsh bshb voff kpc_hvsw
 
 * electrode load
 CDLWB bwe    btw    120n

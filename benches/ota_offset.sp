@@ -34,7 +34,7 @@ XLREG vddh vdd 0 voff voff sreg  sregb  kpc_ls
 * OTA in the continuous clamp
 * ---------------------------------------------------------------------------
 XDUT  vddho 0 vh vcm ota ibn enh enhb kpc_ota
-XSW   vddh 0 we re vcm ota vh nd ndb sreg sregb srecm srecmb slin slinb sh shb kpc_hvsw
+XSW   vddh 0 we re vcm ota vh nd ndb sreg sregb srecm srecmb slin slinb sh shb voff kpc_hvsw
 
 * electrode load
 CDLW  we     tw     120n

@@ -15,19 +15,17 @@ VDD  vdd  0 pwl(0 0 1u 0 11u {vdd})
 * EN follows VDD through the pad
 REA  vdd ena 1k
 XLEA vddh vdd 0 ena clrha enha enhba kpc_ls
-XBA  vddh vdd 0 ena enha enhba iba itma vlcma clrha vgooda kpc_bias
+XBA  vddh vdd 0 ena enha enhba iba vlcma clrha vgooda kpc_bias
 VMA  iba ibna 0
 XOA  vddh 0 vcm vcm outa ibna enha enhba kpc_ota
-CTA  itma 0 6p
 
 * EN driven late through a kit buffer
 VENB enb0 0 pwl(0 0 40u 0 40.01u {vdd})
 XBEB enb enb0 vdd 0 sg13g2_buf_1
 XLEB vddh vdd 0 enb clrhb enhb enhbb kpc_ls
-XBB  vddh vdd 0 enb enhb enhbb ibb itmb vlcmb clrhb vgoodb kpc_bias
+XBB  vddh vdd 0 enb enhb enhbb ibb vlcmb clrhb vgoodb kpc_bias
 VMB  ibb ibnb 0
 XOB  vddh 0 vcm vcm outb ibnb enhb enhbb kpc_ota
-CTB  itmb 0 6p
 
 * OTA common mode and output loads
 VCM  vcm 0 0.825

@@ -1,7 +1,7 @@
 * ============================================================================
 * kpc_bias.spice    constant-gm bias, VDD-good clear, latch common mode
 * ============================================================================
-.subckt kpc_bias VDDH VDD VSS EN ENH ENHB IBOTA ITMR VLCM CLRH VGOOD
+.subckt kpc_bias VDDH VDD VSS EN ENH ENHB IBOTA VLCM CLRH VGOOD
 
 * ---------------------------------------------------------------------------
 * constant-gm core, 10 uA
@@ -30,10 +30,6 @@ XMEN nb   ENHB VSS  VSS  sg13_hv_nmos w=1u l=0.45u
 * ---------------------------------------------------------------------------
 * OTA bias sink, a copy of M1
 XMO1 IBOTA nb VSS VSS sg13_hv_nmos w=2u l=2u
-* missing-clock timer sink, about 1/45 of the core current
-* The timer must outlast the 9 us low phase of CLK at ff_hot, where the core
-* runs 1.4 times typical, so it trips near 17 us at tt and 12 us at ff_hot.
-XMO2 ITMR  nb VSS VSS sg13_hv_nmos w=0.3u l=14u
 
 * latch common mode VLCM = VDD/2, 3 uA from VDD
 XRL1 VDD  VLCM VSS rhigh w=0.5u l=74u
@@ -59,7 +55,6 @@ XMG8 VGOOD VSS  VDD VDD  sg13_lv_pmos w=0.15u l=4u
 
 * wire loads
 CWIB IBOTA VSS 30f
-CWIT ITMR  VSS 20f
 CWCL CLRH  VSS 100f
 CWVG VGOOD VSS 10f
 .ends kpc_bias

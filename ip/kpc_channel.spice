@@ -11,7 +11,7 @@
 * ---------------------------------------------------------------------------
 * bias and enable
 * ---------------------------------------------------------------------------
-XBIAS VDDH VDD VSS EN enh enhb ibota itmr vlcm clrh vgood kpc_bias
+XBIAS VDDH VDD VSS EN enh enhb ibota vlcm clrh vgood kpc_bias
 XLSEN VDDH VDD VSS EN clrh enh enhb kpc_ls
 
 * ---------------------------------------------------------------------------
@@ -30,7 +30,8 @@ XLSC6 VDDH VDD VSS cell6 clrh on6 onb6 kpc_ls
 * ---------------------------------------------------------------------------
 * sampled comparator
 * ---------------------------------------------------------------------------
-XCOMP VDDH VDD VSS WE RE VTH VCM vlcm phisc_h phisc_hb s2_h s2_hb rstt latch tripc kpc_comp
+XCREF VSS VTH VCM vthf vcmf kpc_cref
+XCOMP VDDH VDD VSS WE RE vthf vcmf vlcm phisc_h phisc_hb s2_h s2_hb rstt latch tripc kpc_comp
 XLSPS VDDH VDD VSS phisc clrh phisc_h phisc_hb kpc_ls
 XLSS2 VDDH VDD VSS s2 clrh s2_h s2_hb kpc_ls
 
@@ -39,17 +40,18 @@ XLSS2 VDDH VDD VSS s2 clrh s2_h s2_hb kpc_ls
 * ---------------------------------------------------------------------------
 XOTA  VDDH VSS vh VCM ota ibota enh enhb kpc_ota
 XSW   VDDH VSS WE RE VCM ota vh nd_h nd_hb sreg_h sreg_hb srecm_h srecm_hb
-+ slin_h slin_hb sh_h sh_hb kpc_hvsw
++ slin_h slin_hb sh_h sh_hb sidle_h kpc_hvsw
 XLSND VDDH VDD VSS ndon clrh nd_h nd_hb kpc_ls
 XLSRG VDDH VDD VSS re_vss clrh sreg_h sreg_hb kpc_ls
 XLSRC VDDH VDD VSS re_vcm clrh srecm_h srecm_hb kpc_ls
 XLSLN VDDH VDD VSS linon clrh slin_h slin_hb kpc_ls
 XLSSH VDDH VDD VSS phish clrh sh_h sh_hb kpc_ls
+XLSID VDDH VDD VSS we_vcm clrh sidle_h sidle_hb kpc_ls
 
 * ---------------------------------------------------------------------------
 * phases
 * ---------------------------------------------------------------------------
-XCLK VDD VSS EN CLK slew_en clamp_en cmp_en hold_en itmr phisc phish rstt s2 latch
+XCLK VDD VSS EN CLK slew_en clamp_en cmp_en hold_en phisc phish rstt s2 latch
 + strobe ndon linon clklost kpc_clkgen
 
 * ---------------------------------------------------------------------------
@@ -75,12 +77,12 @@ ASEQ [d_nrec6 d_nrec5 d_nrec4 d_nrec3 d_nrec2 d_nrec1 d_nrec0 d_ngap5 d_ngap4 d_
 + d_ngap2 d_ngap1 d_ngap0 d_nstim5 d_nstim4 d_nstim3 d_nstim2 d_nstim1 d_nstim0 d_code5
 + d_code4 d_code3 d_code2 d_code1 d_code0 d_trip d_start d_lost d_vgood d_en
 + d_strobe d_clk]
-+ [d_busy d_trip_q d_hold d_cmp d_clamp d_slew d_cell6 d_cell5
++ [d_we_vcm d_busy d_trip_q d_hold d_cmp d_clamp d_slew d_cell6 d_cell5
 + d_cell4 d_cell3 d_cell2 d_cell1 d_cell0 d_re_vcm d_re_vss] kpc_seq
 .model kpc_seq d_cosim simulation="$ROOT/build/cosim/kpc_seq_cosim.so" delay=10n
-ADOUT [d_busy d_trip_q d_hold d_cmp d_clamp d_slew d_cell6 d_cell5
+ADOUT [d_we_vcm d_busy d_trip_q d_hold d_cmp d_clamp d_slew d_cell6 d_cell5
 + d_cell4 d_cell3 d_cell2 d_cell1 d_cell0 d_re_vcm d_re_vss]
-+ [a_busy a_trip a_hold a_cmp a_clamp a_slew a_cell6 a_cell5
++ [a_we_vcm a_busy a_trip a_hold a_cmp a_clamp a_slew a_cell6 a_cell5
 + a_cell4 a_cell3 a_cell2 a_cell1 a_cell0 a_re_vcm a_re_vss] kpc_seq_out
 .model kpc_seq_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
 XBO0 re_vss   a_re_vss VDD VSS sg13g2_buf_1
@@ -98,6 +100,7 @@ XBOB cmp_en   a_cmp    VDD VSS sg13g2_buf_1
 XBOC hold_en  a_hold   VDD VSS sg13g2_buf_1
 XBOD TRIP     a_trip   VDD VSS sg13g2_buf_2
 XBOE BUSY     a_busy   VDD VSS sg13g2_buf_2
+XBOF we_vcm   a_we_vcm VDD VSS sg13g2_buf_1
 
 * wire loads
 CWWE WE  VSS 200f

@@ -1,7 +1,7 @@
 * ============================================================================
 * kpc_clkgen.spice    recovery phases and missing-clock timer
 * ============================================================================
-.subckt kpc_clkgen VDD VSS EN CLK SLEWEN CLAMPEN CMPEN HOLDEN ITMR PHISC PHISH RSTT S2 LATCH STROBE NDON LINON CLKLOST
+.subckt kpc_clkgen VDD VSS EN CLK SLEWEN CLAMPEN CMPEN HOLDEN PHISC PHISH RSTT S2 LATCH STROBE NDON LINON CLKLOST
 
 * clock input, stopped in shutdown
 XIN1 clkb CLK EN VDD VSS sg13g2_nand2_1
@@ -52,13 +52,14 @@ XGLN LINON drv CLAMPEN VDD VSS sg13g2_and2_1
 * ---------------------------------------------------------------------------
 * missing-clock timer
 * ---------------------------------------------------------------------------
-* Every clock edge recharges CT to VDD, the bias sink on ITMR discharges it, and
-* CLKLOST rises 12 to 22 us after the last edge over the corners.
+* Every clock edge recharges CT to VDD and RT discharges it, so the time is
+* about 0.69 RT CT whatever VDD and the bias current are.
 XGEP edge  clki d1 VDD VSS sg13g2_xor2_1
 XGEB edgeb edge VDD VSS sg13g2_inv_1
-XMPC ITMR edgeb VDD VDD sg13_lv_pmos w=2u l=0.13u
-XCT  ITMR VSS cap_cmim w=64u l=64u
-XGL1 lostb ITMR VDD VSS sg13g2_inv_1
+XMPC tmr edgeb VDD VDD sg13_lv_pmos w=2u l=0.13u
+XCT  tmr VSS cap_cmim w=64u l=64u
+XRT  tmr VSS VSS rhigh w=0.5u l=98u b=11
+XGL1 lostb tmr VDD VSS sg13g2_inv_1
 XGL2 CLKLOST lostb VDD VSS sg13g2_buf_1
 
 * wire loads

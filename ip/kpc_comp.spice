@@ -18,21 +18,11 @@ XMSPB bpb PHISB RE VDDH sg13_hv_pmos w=0.5u l=4u
 * ---------------------------------------------------------------------------
 * reference switches S_2
 * ---------------------------------------------------------------------------
-* VTH and VCM reach S_2 through equal RC filters (50 kohm, 2 pF). The
-* StrongARM kicks both top plates by about 0.1 V when LATCH rises, and the
-* bare pins let the bottom plates recover through 1 kohm on one side and
-* 10 ohm on the other, a 7 mV systematic offset. Near the trip point the
-* bottom-plate step is close to zero, so incomplete filter settling there
-* is a gain error and not an offset.
-XRFA VTH vthl VSS rhigh    w=0.5u  l=18.4u
-XRFB VCM vcml VSS rhigh    w=0.5u  l=18.4u
-XCFA vthl VSS     cap_cmim w=36.5u l=36.5u
-XCFB vcml VSS     cap_cmim w=36.5u l=36.5u
-
-XM2NA bpa S2  vthl VSS  sg13_hv_nmos w=0.5u l=1u
-XM2PA bpa S2B vthl VDDH sg13_hv_pmos w=0.5u l=1u
-XM2NB bpb S2  vcml VSS  sg13_hv_nmos w=0.5u l=1u
-XM2PB bpb S2B vcml VDDH sg13_hv_pmos w=0.5u l=1u
+* VTH and VCM arrive through the equal RC filters of kpc_cref.
+XM2NA bpa S2  VTH VSS  sg13_hv_nmos w=0.5u l=1u
+XM2PA bpa S2B VTH VDDH sg13_hv_pmos w=0.5u l=1u
+XM2NB bpb S2  VCM VSS  sg13_hv_nmos w=0.5u l=1u
+XM2PB bpb S2B VCM VDDH sg13_hv_pmos w=0.5u l=1u
 
 * ---------------------------------------------------------------------------
 * sampling capacitors C_SAP and C_SAP', top plate toward the latch

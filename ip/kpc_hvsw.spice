@@ -1,7 +1,7 @@
 * ============================================================================
 * kpc_hvsw.spice    electrode switch bank and hold capacitor
 * ============================================================================
-.subckt kpc_hvsw VDDH VSS WE RE VCM OTA VH ND NDB SREG SREGB SRECM SRECMB SLIN SLINB SH SHB
+.subckt kpc_hvsw VDDH VSS WE RE VCM OTA VH ND NDB SREG SREGB SRECM SRECMB SLIN SLINB SH SHB SIDLE
 
 * slewing pull-down ND
 * 40 um gives about 40 ohm at ss_cold, well inside the 100 ohm budget
@@ -14,6 +14,11 @@ XMREG RE SREG VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4
 * return electrode to VCM
 * source sits at 0.825 V, so it gets more width than ND for the same 100 ohm
 XMRCM RE SRECM VCM VSS sg13_hv_nmos w=60u l=0.45u ng=12
+
+* working electrode to VCM in IDLE and OFF
+* sized like S_RECM, so a lost clock leaves WE recovering through the 2 kohm
+* spread and not through the switches
+XMIDL WE SIDLE VCM VSS sg13_hv_nmos w=60u l=0.45u ng=12
 
 * clamp output switch S_LIN
 XMLIN OTA SLIN WE VSS sg13_hv_nmos w=6u l=0.45u ng=2

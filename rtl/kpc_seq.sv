@@ -21,7 +21,8 @@ module kpc_seq (
   output logic       cmp_en,
   output logic       hold_en,
   output logic       trip,
-  output logic       busy
+  output logic       busy,
+  output logic       we_vcm
 );
 
   typedef enum logic [2:0] {
@@ -38,6 +39,7 @@ module kpc_seq (
   logic       rst_n;
   logic       recovering;
   logic       trip_q;
+  logic       trip_clear;
 
   // ---------------------------------------------------------------------------
   // Reset
@@ -104,10 +106,18 @@ module kpc_seq (
   // Trip register
   // ---------------------------------------------------------------------------
   // Clocked by the strobe after LATCH, so SLEW hands over to CLAMP within the
-  // same period, before the drive window opens.
-  always_ff @(posedge strobe or negedge rst_n)
-    if (!rst_n)                           trip_q <= 1'b0;
-    else if (!recovering)                 trip_q <= 1'b0;
+  // same period, before the drive window opens. The strobe runs only in SLEW,
+  // so the register is cleared from the CLK domain for the first period of
+  // STIM; otherwise every pulse after the first would skip slewing.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) trip_clear <= 1'b0;
+    else        trip_clear <= (state == IDLE) & start;
+
+  logic trip_rst_n;
+  assign trip_rst_n = rst_n & ~trip_clear;
+
+  always_ff @(posedge strobe or negedge trip_rst_n)
+    if (!trip_rst_n)                      trip_q <= 1'b0;
     else if (state == SLEW && trip_in)    trip_q <= 1'b1;
 
   // ---------------------------------------------------------------------------
@@ -122,5 +132,6 @@ module kpc_seq (
   assign hold_en  = recovering;
   assign trip     = trip_q;
   assign busy     = (state != IDLE);
+  assign we_vcm   = (state == IDLE);
 
 endmodule

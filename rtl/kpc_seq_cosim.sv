@@ -5,7 +5,7 @@
 // vector. d_cosim lists each vector from its most significant bit down.
 module kpc_seq_cosim (
   input  logic [31:0] din,
-  output logic [14:0] dout
+  output logic [15:0] dout
 );
 
   kpc_seq u_seq (
@@ -28,7 +28,8 @@ module kpc_seq_cosim (
     .cmp_en   (dout[11]),
     .hold_en  (dout[12]),
     .trip     (dout[13]),
-    .busy     (dout[14])
+    .busy     (dout[14]),
+    .we_vcm   (dout[15])
   );
 
 endmodule
