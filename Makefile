@@ -7,7 +7,7 @@ COSIM     := $(BUILD)/cosim/kpc_seq_cosim.so
 RTL       := rtl/kpc_seq.sv rtl/kpc_seq_cosim.sv
 CORNER    ?= tt
 
-.PHONY: all cosim test test-settle seq-reset channel signoff check clean
+.PHONY: all cosim test test-settle test-mutants seq-reset channel signoff check clean
 
 all: cosim
 
@@ -30,13 +30,17 @@ cosim: $(COSIM)
 # ---------------------------------------------------------------------------
 # tests
 # ---------------------------------------------------------------------------
-test: test-settle seq-reset
+test: test-settle test-mutants seq-reset
 	grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/reset.log
 	grep -q '^reset_failures = 0$$' $(BUILD)/rtl/reset.log
 	grep -q '^pulse_failures = 0$$' $(BUILD)/rtl/reset.log
 
 test-settle:
 	tclsh tests/test_settle.tcl
+
+# every planted slip in a copy of settle.tcl must fail the tests above
+test-mutants:
+	tclsh tests/mutants.tcl
 
 $(BUILD)/rtl/tb_kpc_seq_reset: rtl/kpc_seq.sv tests/rtl/tb_kpc_seq_reset.sv
 	mkdir -p $(BUILD)/rtl
@@ -62,7 +66,6 @@ check: $(COSIM)
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@echo "check: 3 passed, 0 failed"
 
 clean:
 	rm -rf $(BUILD)

@@ -58,6 +58,11 @@ meas tran t_ndoff  trig v(ck) val=$&half rise=3 targ v(ndon) val=$&half fall=2
 meas tran t_phon   trig v(ck) val=$&half rise=3 targ v(phisc) val=$&half rise=3
 meas tran t_last   when v(ck)={vdd/2} fall=3
 meas tran t_lost   when v(clklost)=$&half rise=1 td=$&t_last
+* timer recharge level and inverter threshold
+meas tran t_rise   when v(ck)={vdd/2} rise=3
+meas tran v_rise   max v(xc.tmr) from=$&t_rise to={$&t_rise + 0.5u}
+meas tran v_fall   max v(xc.tmr) from=$&t_last to={$&t_last + 0.5u}
+meas tran v_trip   find v(xc.tmr) when v(xc.lostb)=$&half rise=1 td=$&t_last
 let phis_ns = t_phis*1e9
 let s2_ns = t_s2*1e9
 let latch_ns = t_latch*1e9
@@ -65,6 +70,11 @@ let strobe_ns = t_strobe*1e9
 let drive_ns = t_drive*1e9
 let nonoverlap_ns = min(t_s2 - t_phis, t_phon - t_ndoff)*1e9
 let lost_us = (t_lost - t_last)*1e6
+let vdd_final = v(vdd)[length(v(vdd))-1]
+let recharge_rise_pct = 100*v_rise/vdd_final
+let recharge_fall_pct = 100*v_fall/vdd_final
+let trip_pct = 100*v_trip/vdd_final
 print phis_ns s2_ns latch_ns strobe_ns drive_ns nonoverlap_ns lost_us
+print recharge_rise_pct recharge_fall_pct trip_pct
 .endc
 .end

@@ -53,12 +53,17 @@ XGLN LINON drv CLAMPEN VDD VSS sg13g2_and2_1
 * missing-clock timer
 * ---------------------------------------------------------------------------
 * Every clock edge recharges CT to VDD and RT discharges it, so the time is
-* about 0.69 RT CT whatever VDD and the bias current are.
+* about 0.69 RT CT and does not follow VDD. The rhigh and cmim corners and the
+* rhigh temperature coefficient spread that product 2.5 to 1, so RT is sized
+* for 11 to 27 us over the corners (18.5 us at tt), not for 15 us at tt.
+* The recharge lasts one delay tap, shortest at ff_hot. There a 1 um PMOS
+* already leaves CT 1.4 % short of VDD, and a 0.3 um one cuts the time below
+* 10 us, so XMPC is 2 um.
 XGEP edge  clki d1 VDD VSS sg13g2_xor2_1
 XGEB edgeb edge VDD VSS sg13g2_inv_1
-XMPC tmr edgeb VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMPC tmr edgeb VDD VDD sg13_lv_pmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-6 ps=4.68e-6
 XCT  tmr VSS cap_cmim w=64u l=64u
-XRT  tmr VSS VSS rhigh w=0.5u l=98u b=11
+XRT  tmr VSS VSS rhigh w=0.5u l=111u b=11
 XGL1 lostb tmr VDD VSS sg13g2_inv_1
 XGL2 CLKLOST lostb VDD VSS sg13g2_buf_1
 

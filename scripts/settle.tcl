@@ -2,12 +2,6 @@
 # ============================================================================
 # settle.tcl    channel settling figures from a wrdata record
 # ============================================================================
-# Reads the columns written by the channel bench (time and value pairs):
-#   diff = V(WE) - V(RE), vc = double-layer voltage, rec = recovery flag,
-#   trip = TRIP output, busy = BUSY output
-# and prints pre_pulse_mv, residual_600_mv, residual_700_mv, peak_600_mv,
-# t_trip_us and t10_us. Any unreadable input ends with exit code 1.
-
 package require Tcl 8.6
 
 proc fail {message} {
@@ -18,6 +12,9 @@ proc fail {message} {
 # ---------------------------------------------------------------------------
 # record
 # ---------------------------------------------------------------------------
+# wrdata repeats the time before every value, so a line holds 2 words a column.
+# Tcl reads nan, inf, hexadecimal and overflowing words as numbers, so any
+# letter but an exponent's and any exponent of three digits is checked first.
 proc read_record {path names} {
     if {![file readable $path]} { fail "cannot read $path" }
     set channel [open $path r]
@@ -31,13 +28,17 @@ proc read_record {path names} {
     foreach line [split $text "\n"] {
         incr number
         if {[string trim $line] eq ""} continue
+        if {[regexp {[^-+.0-9eE \t\r]} $line]} {
+            fail "line $number holds a word that is not a decimal number"
+        }
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != $columns} {
             fail "line $number has [llength $words] fields, not $columns"
         }
+        set large [regexp {[eE][-+]?[0-9]{3}} $line]
         foreach word $words {
-            if {![string is double -strict $word] || [string match -nocase *nan* $word]} {
-                fail "line $number: '$word' is not a number"
+            if {![string is double -strict $word] || ($large && abs($word) == Inf)} {
+                fail "line $number: '$word' is not a finite number"
             }
         }
         set time [lindex $words 0]
@@ -143,11 +144,135 @@ proc settled_from {times values band after} {
 }
 
 # ---------------------------------------------------------------------------
+# moving mean
+# ---------------------------------------------------------------------------
+# Trapezoidal integral from the first sample to every sample.
+proc running_integral {times values} {
+    set total 0.0
+    set integral [list 0.0]
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set step [expr {[lindex $times $i] - [lindex $times $i-1]}]
+        set total [expr {$total + 0.5 * ([lindex $values $i-1] + [lindex $values $i]) * $step}]
+        lappend integral $total
+    }
+    return $integral
+}
+
+# Roots of curve u^2 + slope u + constant in [0, 1], by the stable formula.
+proc unit_roots {curve slope constant} {
+    if {$curve == 0} {
+        if {$slope == 0} { return {} }
+        set roots [list [expr {-$constant / $slope}]]
+    } else {
+        set discriminant [expr {$slope * $slope - 4.0 * $curve * $constant}]
+        if {$discriminant < 0} { return {} }
+        set q [expr {-0.5 * ($slope + ($slope < 0 ? -1.0 : 1.0) * sqrt($discriminant))}]
+        set roots [list [expr {$q / $curve}]]
+        if {$q != 0} { lappend roots [expr {$constant / $q}] }
+    }
+    set inside {}
+    foreach u $roots {
+        if {$u >= 0 && $u <= 1} { lappend inside $u }
+    }
+    return $inside
+}
+
+# Trailing mean over width, less reference, from after to the record's end.
+# Returns its largest magnitude over [from, to] as kick, and as quiet the time
+# from which it stays within band (empty when it ends outside). The walk breaks
+# wherever either end of the window meets a sample, so between breaks the
+# record is linear under both ends and the mean is exactly
+# e0 + slope u + curve u^2 for u from 0 to 1. Each sample is passed twice, once
+# by either end, so the walk is linear in the record length.
+proc moving_mean_figures {times values width reference band after from to} {
+    set count [llength $times]
+    set stop [lindex $times end]
+    if {$after - $width < [lindex $times 0] || $to > $stop || $from < $after || $to <= $from} {
+        fail "moving mean from [format %.6g $after] s lies outside the record"
+    }
+    set integral [running_integral $times $values]
+
+    # lead: first sample after the window's end; trail: first after its start
+    set lead 1
+    while {[lindex $times $lead] <= $after} { incr lead }
+    set trail 1
+    while {[lindex $times $trail] <= $after - $width} { incr trail }
+
+    set kick 0.0
+    set quiet $after
+    set start $after
+    set e0 {}
+    while {$start < $stop} {
+        set end [expr {min([lindex $times $lead], [lindex $times $trail] + $width)}]
+        set span [expr {$end - $start}]
+
+        # record values and integrals under both ends of the window
+        set ends {}
+        foreach index [list $lead $trail] shift [list 0.0 $width] {
+            set left_time [lindex $times $index-1]
+            set left_value [lindex $values $index-1]
+            set gradient [expr {([lindex $values $index] - $left_value) / ([lindex $times $index] - $left_time)}]
+            foreach at [list $start $end] {
+                set dt [expr {$at - $shift - $left_time}]
+                lappend ends [expr {$left_value + $gradient * $dt}] \
+                    [expr {[lindex $integral $index-1] + $dt * ($left_value + 0.5 * $gradient * $dt)}]
+            }
+        }
+        lassign $ends lead_start lead_area_start lead_end lead_area_end \
+            trail_start trail_area_start trail_end trail_area_end
+
+        if {$e0 eq ""} {
+            set e0 [expr {($lead_area_start - $trail_area_start) / $width - $reference}]
+        }
+        set e1 [expr {($lead_area_end - $trail_area_end) / $width - $reference}]
+        set slope [expr {($lead_start - $trail_start) * $span / $width}]
+        set curve [expr {0.5 * (($lead_end - $trail_end) * $span / $width - $slope)}]
+
+        # kick over the clipped piece, at its ends and any turning point
+        set first [expr {max($start, $from)}]
+        set last [expr {min($end, $to)}]
+        if {$first <= $last} {
+            set points [list [expr {($first - $start) / $span}] [expr {($last - $start) / $span}]]
+            if {$curve != 0} {
+                set turn [expr {-$slope / (2.0 * $curve)}]
+                if {$turn > [lindex $points 0] && $turn < [lindex $points 1]} { lappend points $turn }
+            }
+            foreach u $points {
+                set kick [expr {max($kick, abs($e0 + $slope * $u + $curve * $u * $u))}]
+            }
+        }
+
+        # quiet time: the piece's end, or its last crossing of the band
+        if {abs($e1) > $band} {
+            set quiet $end
+        } else {
+            foreach level [list $band [expr {-$band}]] {
+                foreach u [unit_roots $curve $slope [expr {$e0 - $level}]] {
+                    set quiet [expr {max($quiet, $start + $u * $span)}]
+                }
+            }
+        }
+
+        set e0 $e1
+        set start $end
+        while {$lead < $count - 1 && [lindex $times $lead] <= $start} { incr lead }
+        while {[lindex $times $trail] + $width <= $start} { incr trail }
+    }
+    if {abs($e0) > $band} { set quiet {} }
+    return [dict create kick $kick quiet $quiet]
+}
+
+# ---------------------------------------------------------------------------
 # main
 # ---------------------------------------------------------------------------
+# Columns: diff = V(WE) - V(RE), vc = double-layer voltage, rec = recovery flag,
+# trip = TRIP output, busy = BUSY output.
 proc main {argv} {
     set period 10e-6
     set band 10e-3
+    set width 1e-6
+    set quiet_band 1e-3
     set path {}
     while {[llength $argv]} {
         set argv [lassign $argv word]
@@ -158,7 +283,10 @@ proc main {argv} {
         }
     }
     foreach {name value} [list period $period band $band] {
-        if {![string is double -strict $value] || $value <= 0} { fail "-$name takes a positive number" }
+        if {![string is double -strict $value] || [regexp -nocase {[a-df-z]} $value]
+            || $value <= 0 || $value == Inf} {
+            fail "-$name takes a positive number"
+        }
     }
     if {$path eq ""} { fail "usage: settle.tcl ?-period s? ?-band V? FILE" }
 
@@ -172,6 +300,7 @@ proc main {argv} {
     set t0 [first_rise $times [dict get $record rec] $high $start]
     if {$t0 eq ""} { fail "recovery never starts" }
 
+    # period means
     set diff [dict get $record diff]
     set pre [window_mean $times $diff [expr {$start - $period}] $start]
     puts [format "pre_pulse_mv = %.6g" [expr {1e3 * $pre}]]
@@ -185,10 +314,18 @@ proc main {argv} {
     set peak [window_peak $times $diff [expr {$end - $period}] $end $pre]
     puts [format "peak_600_mv = %.6g" [expr {1e3 * $peak}]]
 
+    # switching kicks as a recording front end sees them
+    set figures [moving_mean_figures $times $diff $width $pre $quiet_band $t0 \
+        [expr {$end - $period}] $end]
+    puts [format "kick_600_mv = %.6g" [expr {1e3 * [dict get $figures kick]}]]
+
+    # times after t0
     report_time t_trip_us [first_rise $times [dict get $record trip] $high $t0] $t0 \
         "TRIP never rose after recovery started"
     report_time t10_us [settled_from $times [dict get $record vc] $band $t0] $t0 \
         "the double-layer voltage ends outside the band"
+    report_time quiet_1mv_us [dict get $figures quiet] $t0 \
+        "the 1 us mean of WE - RE ends more than 1 mV from its pre-pulse value"
 }
 
 # A time after t0 in us, or nan with the reason on stderr when there is none.

@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# mutants.tcl    planted bugs that test_settle.tcl must catch
+# ============================================================================
+package require Tcl 8.6
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set suite [file join $root tests test_settle.tcl]
+set work  [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] settle-mutants-[pid]]
+
+# Runs the suite on a copy of settle.tcl with the patch applied (none for the
+# reference copy) and returns its status and its last line.
+proc run_suite {patch} {
+    set folder [file join $::work [file rootname [file tail [expr {$patch eq "" ? "reference" : $patch}]]]]
+    file mkdir [file join $folder scripts]
+    file copy [file join $::root scripts settle.tcl] [file join $folder scripts settle.tcl]
+    if {$patch ne ""} {
+        if {[catch {exec patch --batch --silent -p1 -d $folder -i $patch 2>@1} message]} {
+            return [list applies 0 status 1 summary "patch does not apply: $message"]
+        }
+    }
+    set status [catch {exec tclsh $::suite [file join $folder scripts settle.tcl] 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    set summary [lindex [split [string trimright $output \n] \n] end]
+    return [list applies 1 status $status summary $summary]
+}
+
+file mkdir $work
+set caught 0
+set missed {}
+
+# reference copy
+set result [run_suite {}]
+if {[dict get $result status] != 0} {
+    puts "mutants: the suite fails on the unpatched script ([dict get $result summary])"
+    file delete -force $work
+    exit 1
+}
+puts "reference: [dict get $result summary]"
+
+# each planted bug
+set patches [lsort [glob -nocomplain -directory [file join $root tests mutants] *.patch]]
+if {![llength $patches]} {
+    puts "mutants: no patch under tests/mutants"
+    exit 1
+}
+foreach patch $patches {
+    set name [file rootname [file tail $patch]]
+    set result [run_suite $patch]
+    set summary [dict get $result summary]
+    if {[dict get $result applies] && [dict get $result status] != 0
+        && [regexp {^(\d+) passed, (\d+) failed$} $summary -> passed failed] && $failed > 0} {
+        incr caught
+        puts [format "%-28s caught   %s" $name $summary]
+    } else {
+        lappend missed $name
+        puts [format "%-28s MISSED   %s" $name $summary]
+    }
+}
+
+file delete -force $work
+puts "mutants: $caught of [llength $patches] caught"
+exit [expr {[llength $missed] > 0}]
