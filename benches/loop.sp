@@ -2,7 +2,6 @@ loop: clamp loop phase margin and sampled clamp pole
 * ============================================================================
 * loop.sp    clamp loop gain and sampled clamp pole
 * ============================================================================
-.param ibias = 10u
 
 * ---------------------------------------------------------------------------
 * supplies and references
@@ -13,23 +12,28 @@ VCMS  vcms   0      0.825
 RCMS  vcms   vcm    10
 
 * ---------------------------------------------------------------------------
+* bias, one kpc_bias for each OTA as in the channel
+* ---------------------------------------------------------------------------
+* EN comes from VDD through the pad. The second copy shares the first one's
+* level-shifted enable, and its own clear and VDD-good outputs are left open.
+RON   vdd    vonr   1k
+ROFF  voff   0      1k
+XLEN  vddh vdd 0 vonr clrh enh enhb kpc_ls
+XBA   vddh vdd 0 vonr enh enhb aibn vlcma clrh vgooda kpc_bias
+XBB   vddh vdd 0 vonr enh enhb bibn vlcmb clrhb vgoodb kpc_bias
+
+* ---------------------------------------------------------------------------
 * static level-shifted controls
 * ---------------------------------------------------------------------------
-VON   von    0      {vdd}
-ROFF  voff   0      1k
-RON   von    vonr   1k
-XLEN  vddh vdd 0 vonr voff enh   enhb   kpc_ls
-XLRCM vddh vdd 0 vonr voff srecm srecmb kpc_ls
-XLND  vddh vdd 0 voff voff nd    ndb    kpc_ls
-XLREG vddh vdd 0 voff voff sreg  sregb  kpc_ls
+XLRCM vddh vdd 0 vonr clrh srecm srecmb kpc_ls
+XLND  vddh vdd 0 voff clrh nd    ndb    kpc_ls
+XLREG vddh vdd 0 voff clrh sreg  sregb  kpc_ls
 
 * ---------------------------------------------------------------------------
 * continuous clamp, loop broken at INP
 * ---------------------------------------------------------------------------
-XLLNA vddh vdd 0 vonr voff aslin aslinb kpc_ls
-XLSHA vddh vdd 0 vonr voff ash   ashb   kpc_ls
-IBNA  aibn   0      {ibias}
-RIBNA aibn   0      10meg
+XLLNA vddh vdd 0 vonr clrh aslin aslinb kpc_ls
+XLSHA vddh vdd 0 vonr clrh ash   ashb   kpc_ls
 XOTAA vddh 0 ainp vcm aota aibn enh enhb kpc_ota
 XSWA  vddh 0 awe are vcm aota avh nd ndb sreg sregb srecm srecmb aslin aslinb ash ashb voff kpc_hvsw
 VINJ  ainp   avh    dc 0 ac 1
@@ -51,11 +55,9 @@ VSHP  shp    0      pulse({vdd} 0 1u   5n 5n 9.015u 10u)
 RSHP  shp    shin   1k
 VLNP  lnp    0      pulse(0 {vdd} 1.5u 5n 5n 8.475u 10u)
 RLNP  lnp    lnin   1k
-XLSHB vddh vdd 0 shin voff bsh   bshb   kpc_ls
-XLLNB vddh vdd 0 lnin voff bslin bslinb kpc_ls
+XLSHB vddh vdd 0 shin clrh bsh   bshb   kpc_ls
+XLLNB vddh vdd 0 lnin clrh bslin bslinb kpc_ls
 
-IBNB  bibn   0      {ibias}
-RIBNB bibn   0      10meg
 XOTAB vddh 0 bvh vcm bota bibn enh enhb kpc_ota
 XSWB  vddh 0 bwe bre vcm bota bvh nd ndb sreg sregb srecm srecmb bslin bslinb bsh bshb voff kpc_hvsw
 

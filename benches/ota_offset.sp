@@ -2,7 +2,6 @@ ota_offset: clamp OTA offset on the electrode load, and its G
 * ============================================================================
 * ota_offset.sp    clamp OTA offset and transconductance
 * ============================================================================
-.param ibias = 10u
 
 * ---------------------------------------------------------------------------
 * supplies and references
@@ -10,25 +9,31 @@ ota_offset: clamp OTA offset on the electrode load, and its G
 VDDH  vddh   0      {vddh}
 VDD   vdd    0      {vdd}
 VIDD  vddh   vddho  0
+VIBH  vddh   vddhb  0
+VIBL  vdd    vddb   0
 VCMS  vcms   0      0.825
 RCMS  vcms   vcm    10
 
-* bias pin sink as kpc_bias presents it
-IBN   ibn    0      {ibias}
-RIBN  ibn    0      10meg
+* ---------------------------------------------------------------------------
+* bias, one kpc_bias for each OTA as in the channel
+* ---------------------------------------------------------------------------
+* The G probe's copy shares the enable, and its clear and VDD-good outputs
+* are left open.
+RON   vdd    vonr   1k
+ROFF  voff   0      1k
+XLEN  vddh vdd 0 vonr clrh enh enhb kpc_ls
+XBD   vddhb vddb 0 vonr enh enhb ibd vlcm clrh vgood kpc_bias
+VIBD  ibn    ibd    0
+XBG   vddh vdd 0 vonr enh enhb ibng vlcmg clrhg vgoodg kpc_bias
 
 * ---------------------------------------------------------------------------
 * level-shifted controls (static)
 * ---------------------------------------------------------------------------
-VON   von    0      {vdd}
-ROFF  voff   0      1k
-RON   von    vonr   1k
-XLEN  vddh vdd 0 vonr voff enh   enhb   kpc_ls
-XLLIN vddh vdd 0 vonr voff slin  slinb  kpc_ls
-XLSH  vddh vdd 0 vonr voff sh    shb    kpc_ls
-XLRCM vddh vdd 0 vonr voff srecm srecmb kpc_ls
-XLND  vddh vdd 0 voff voff nd    ndb    kpc_ls
-XLREG vddh vdd 0 voff voff sreg  sregb  kpc_ls
+XLLIN vddh vdd 0 vonr clrh slin  slinb  kpc_ls
+XLSH  vddh vdd 0 vonr clrh sh    shb    kpc_ls
+XLRCM vddh vdd 0 vonr clrh srecm srecmb kpc_ls
+XLND  vddh vdd 0 voff clrh nd    ndb    kpc_ls
+XLREG vddh vdd 0 voff clrh sreg  sregb  kpc_ls
 
 * ---------------------------------------------------------------------------
 * OTA in the continuous clamp
@@ -49,8 +54,6 @@ RCTR  tr     re     10meg
 VCMG  vcmg   0      0.825
 VSTEP inpg   vcmg   0
 VHOLD outg   vcmg   0
-IBNG  ibng   0      {ibias}
-RIBNG ibng   0      10meg
 XG    vddh 0 inpg vcmg outg ibng enh enhb kpc_ota
 COUTG outg   0      20f
 
@@ -59,8 +62,12 @@ set num_threads=1
 op
 let offset_mv = 1000*(v(we)-v(vcm))
 let idd_ua    = 1e6*i(vidd)
+let ibias_ua  = 1e6*i(vibd)
+let ib_vddh_ua = 1e6*i(vibh)
+let ib_vdd_ua  = 1e6*i(vibl)
 print offset_mv
 print idd_ua
+print ibias_ua ib_vddh_ua ib_vdd_ua
 
 dc vstep -1m 1m 1m
 let isink = -i(vhold)

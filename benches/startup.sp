@@ -3,10 +3,9 @@
 * startup.sp    bias start-up with EN during and after the ramp
 * ============================================================================
 .param vddh = 3.3
-.param ibias_v = 0
 
 * ---------------------------------------------------------------------------
-* two copies: EN with the supplies, and EN 30 us after them
+* EN with the supplies, and EN 30 us after them
 * ---------------------------------------------------------------------------
 * Both supplies ramp from 0 in 10 us, starting at 1 us.
 VDDH vddh 0 pwl(0 0 1u 0 11u {vddh})
@@ -27,10 +26,24 @@ XBB  vddh vdd 0 enb enhb enhbb ibb vlcmb clrhb vgoodb kpc_bias
 VMB  ibb ibnb 0
 XOB  vddh 0 vcm vcm outb ibnb enhb enhbb kpc_ota
 
+* ---------------------------------------------------------------------------
+* VDD-good threshold, VDDH first
+* ---------------------------------------------------------------------------
+* VDD of this copy rests at 0 until VDDH is up, then ramps slowly. The extra
+* shifter has its clear tied high and its input at VDD, so its flip is the VDD
+* that a shifter with a high input needs to beat an active clear.
+VDDC vddc 0 pwl(0 0 15u 0 75u {vdd})
+REC  vddc enc 1k
+XLEC vddh vddc 0 enc clrhc enhc enhbc kpc_ls
+XBC  vddh vddc 0 enc enhc enhbc ibc vlcmc clrhc vgoodc kpc_bias
+XOC  vddh 0 vcm vcm outc ibc enhc enhbc kpc_ota
+XLFX vddh vddc 0 enc vddh flipc flipbc kpc_ls
+
 * OTA common mode and output loads
 VCM  vcm 0 0.825
 COA  outa 0 1p
 COB  outb 0 1p
+COC  outc 0 1p
 
 * ---------------------------------------------------------------------------
 * run and figures
@@ -52,5 +65,15 @@ let t_start_late_us = (tset_b - ten_b)*1e6
 let t_start_us = max(t_start_ramp_us, t_start_late_us)
 let ibias_ua = ia_end*1e6
 print t_start_ramp_us t_start_late_us t_start_us ibias_ua
+
+* VDD-good threshold and the clear's margin
+meas tran vddh_up find v(vddh) at=14u
+let half = vddh_up/2
+meas tran t_good when v(clrhc)=$&half fall=1 td=15u
+meas tran t_flip when v(flipc)=$&half rise=1 td=15u
+meas tran vgood_v find v(vddc) at=t_good
+meas tran ls_flip_v find v(vddc) at=t_flip
+let clear_margin_mv = 1000*(ls_flip_v - vgood_v)
+print vgood_v ls_flip_v clear_margin_mv
 .endc
 .end

@@ -6,10 +6,10 @@
 * ---------------------------------------------------------------------------
 * bias stack
 * ---------------------------------------------------------------------------
-* PMOS unit is 4u/2u at 2.5 uA. At 1.25 uA/sq the two stacked Vgs leave IBN
-* above 1.1 V for the kpc_bias sink at ss_cold.
-XMPB1 pb   pb   VDDH VDDH sg13_hv_pmos w=16u l=2u ng=4
-XMPB2 pc   pc   pb   pb   sg13_hv_pmos w=32u l=1u ng=4
+* PMOS unit is 4u/2u, at 2.9 uA with the tt bias. The two stacked Vgs leave
+* IBN above 1.1 V for the kpc_bias sink at ss_cold.
+XMPB1 pb   pb   VDDH VDDH sg13_hv_pmos w=8u  l=2u ng=2
+XMPB2 pc   pc   pb   pb   sg13_hv_pmos w=16u l=1u ng=2
 XMNBE pc   ENH  IBN  VSS  sg13_hv_nmos w=2u  l=0.45u
 
 * enable
@@ -20,7 +20,7 @@ XMNE1 x    ENHB VSS  VSS  sg13_hv_nmos w=1u l=0.45u
 * ---------------------------------------------------------------------------
 * first stage
 * ---------------------------------------------------------------------------
-* tail, 5 uA
+* tail, two units, equal to the bias current
 XMPT  tail pb   VDDH VDDH sg13_hv_pmos w=8u l=2u ng=2
 
 * input pair, 120 um^2 each for 0.6 mV of pair offset
@@ -46,16 +46,16 @@ XCC   x    VSS  cap_cmim w=30u l=30u
 * ---------------------------------------------------------------------------
 * class-A output
 * ---------------------------------------------------------------------------
-* sink, W/L of 17.5 mirror loads
+* sink, W/L of 14.35 mirror loads
 * L is 2 um rather than 10 um because OUT falls to VSS while S_LIN is open,
 * and the triode gate-drain charge returns to x at every S_LIN closure. With
 * a 10 um device the sink current at a 3.7 mV held error started near 60 uA
-* instead of 13 uA. The half unit above 17 trims the systematic offset at tt.
-XMN5  OUT  x    VSS  VSS  sg13_hv_nmos w=14u l=2u ng=4
+* instead of 13 uA. The 0.35 unit above 14 trims the systematic offset at tt.
+XMN5  OUT  x    VSS  VSS  sg13_hv_nmos w=11.48u l=2u ng=4
 
-* cascoded source, 17 units, 42.5 uA (31 uA with the ss_cold bias)
-XMPO1 nc   pb   VDDH VDDH sg13_hv_pmos w=68u  l=2u ng=17
-XMPO2 OUT  pc   nc   nc   sg13_hv_pmos w=136u l=1u ng=17
+* cascoded source, 14 units, 40 uA at tt and 32 uA at ss_cold
+XMPO1 nc   pb   VDDH VDDH sg13_hv_pmos w=56u  l=2u ng=14
+XMPO2 OUT  pc   nc   nc   sg13_hv_pmos w=112u l=1u ng=14
 
 * wire loads
 CWX   x    VSS  5f
