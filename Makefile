@@ -4,12 +4,14 @@
 CONFIG    := signoff/kakpulseclamp.toml
 BUILD     := build
 COSIM     := $(BUILD)/cosim/kpc_seq_cosim.so
+GDS       := $(BUILD)/gds/kpc_comp.gds
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RTL       := rtl/kpc_seq.sv rtl/kpc_seq_cosim.sv
 CORNER    ?= tt
 
-.PHONY: all cosim test test-settle test-mutants seq-reset channel signoff check clean
+.PHONY: all cosim gds layout-png test test-settle test-mutants seq-reset channel crossings mismatch signoff check clean
 
-all: cosim
+all: cosim gds
 
 # ---------------------------------------------------------------------------
 # sequencer for d_cosim
@@ -26,6 +28,21 @@ $(COSIM): $(RTL)
 	test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
 
 cosim: $(COSIM)
+
+# ---------------------------------------------------------------------------
+# comparator layout
+# ---------------------------------------------------------------------------
+# The GDS is built from the script and never committed.
+$(GDS): layout/kpc_comp.tcl
+	mkdir -p $(BUILD)/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kpc_comp.tcl > $(BUILD)/gds/magic.log 2>&1 \
+	    || { cat $(BUILD)/gds/magic.log; exit 1; }
+	test -f $@
+
+gds: $(GDS)
+
+layout-png: $(GDS)
+	klayout -zz -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/kpc_comp_layout.png
 
 # ---------------------------------------------------------------------------
 # tests
@@ -52,17 +69,48 @@ seq-reset: $(BUILD)/rtl/tb_kpc_seq_reset
 # ---------------------------------------------------------------------------
 # runs
 # ---------------------------------------------------------------------------
-channel: $(COSIM)
-	signoff sim $(CONFIG) channel --corner $(CORNER) --out $(BUILD)/channel
-	tclsh scripts/plot_channel.tcl $(BUILD)/channel doc/channel_$(CORNER).png
+# signoff sim exits non-zero on a missed row as well as on a failed run, so
+# the target plots whenever ngspice finished and wrote its record, lists the
+# rows that missed, and fails only when the run itself failed.
+channel: $(COSIM) $(GDS)
+	signoff sim $(CONFIG) channel --corner $(CORNER) --out $(BUILD)/channel \
+	    | tee $(BUILD)/channel.log
+	tclsh scripts/plot_channel.tcl $(BUILD)/channel $(BUILD)/channel_$(CORNER).png
+	@grep '^row .*missed' $(BUILD)/channel.log || echo "channel: no row missed"
 
-signoff: $(COSIM)
+# ---------------------------------------------------------------------------
+# longer runs outside CI, recorded in doc/design_notes.rst
+# ---------------------------------------------------------------------------
+# Each block's shortest bench at the crossings that the ranges allow: slow
+# and hot with both supplies low, fast and cold with both high, VDD low with
+# VDDH high, and each passive corner against the opposite transistor corner.
+CROSS_BENCHES := startup clkgen idac_fs latch_offset comp_stress loop ota_offset idle
+crossings: $(COSIM) $(GDS)
+	-signoff sim benches/crossings.toml $(CROSS_BENCHES) --samples 0 --corner ss_cold \
+	    --at temp=85 --out $(BUILD)/crossings/ss_hot | tee $(BUILD)/crossings_ss_hot.log
+	-signoff sim benches/crossings.toml $(CROSS_BENCHES) --samples 0 --corner ff_hot \
+	    --at temp=0 --out $(BUILD)/crossings/ff_cold | tee $(BUILD)/crossings_ff_cold.log
+	-signoff sim benches/crossings.toml $(CROSS_BENCHES) --samples 0 --corner tt \
+	    --at vdd=1.08 --at vddh=3.63 --out $(BUILD)/crossings/vdd_low_vddh_high \
+	    | tee $(BUILD)/crossings_vdd_low_vddh_high.log
+	-signoff sim benches/crossings.toml $(CROSS_BENCHES) --samples 0 \
+	    --corner ss_cold_rbcs,ff_hot_rwcs --out $(BUILD)/crossings/passives \
+	    | tee $(BUILD)/crossings_passives.log
+
+# The 40-sample rows at the slow and fast corners; CI runs them at tt.
+mismatch: $(COSIM) $(GDS)
+	-signoff sim $(CONFIG) latch_offset ota_offset idac_lin --corner ss_cold,ff_hot \
+	    --out $(BUILD)/mismatch | tee $(BUILD)/mismatch.log
+
+signoff: $(COSIM) $(GDS)
+	signoff run signoff/kpc_comp.toml
 	signoff run $(CONFIG)
 
 # What CI runs: the build, the tests, the whole sign-off and the open items.
 # signoff ends SIGNOFF OPEN (exit 0) while every miss is on signoff/pending.
-check: $(COSIM)
+check: $(COSIM) $(GDS)
 	$(MAKE) -s test
+	signoff run signoff/kpc_comp.toml
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

@@ -72,6 +72,22 @@ Entries name the block and the run that showed the failure.
    * - The loop bench's operating point failed at ss_cold with VDDH at 3.63 V.
      - V_H of the sampled copy floated.
      - S_H is closed from t = 0 in that bench.
+   * - The loop and ota_offset benches read G, pole and phase margin with an
+       ideal 10 uA bias. At ff_hot the first cut gave a pole of 0.18 and
+       71.8 degrees on the bias of kpc_bias, against 0.49 and 85.4 degrees
+       printed.
+     - kpc_bias delivers 9.1 to 16.1 uA over the corners, not 10 uA.
+     - Each OTA in those benches is biased by its own kpc_bias.
+   * - 2.3 mV of systematic offset after the power cut.
+     - Halving the bias stack and cutting the class-A source to 14 units moved
+       the balance of XMN5 against the source.
+     - XMN5 resized to 14.35 mirror-load units (11.48 um).
+   * - Parking the output at the diode level between drive windows (a switch
+       from x to OUT) made the kick worse in the loop bench at tt: 139 mV
+       against 39 mV, with the held error 0.30 mV against 0.10 mV.
+     - OUT parked 155 mV above WE, and the closure dumped that step into the
+       load.
+     - Not adopted. The output still rests at a rail while S_LIN is open.
 
 1.3 kpc_comp
 ------------
@@ -90,9 +106,11 @@ Entries name the block and the run that showed the failure.
      - Equal RC filters (50 kohm rhigh, 2 pF) on VTH and VCM inside the block.
        The offset fell to about 0.5 mV.
    * - The trip point moved by 0.5 mV with the time step.
-     - Numerical error at reltol = 1e-4 in the bisection runs.
-     - The latch_offset bench sets reltol = 1e-5; 0.5, 0.4 and 0.3 ns steps
-       then agree.
+     - The NOR SR latch loaded the two StrongARM outputs by its own state,
+       and the operating point left it metastable (0.635 V). The first cut
+       blamed reltol = 1e-4.
+     - An inverter on each output and a NAND latch. 0.5 and 5 ns steps then
+       give the same trip point (0.56 mV at ff_hot).
    * - A top plate was kicked to 1.59 V when the sampling switches closed on a
        far electrode.
      - Short sampling switches coupled the electrode step into the plate.
@@ -125,6 +143,57 @@ Entries name the block and the run that showed the failure.
      - The first source resistor was sized from a hand estimate of k'.
      - rppd length raised from 42 to 67 um: 11.5 uA at tt, 9.1 uA at ss_cold,
        16.1 uA at ff_hot.
+   * - Recovery power 338 uW at tt against 300 uW.
+     - Both core branches took 76 uW and the OTA 218 uW.
+     - Core halved (rppd 103 um, 5.7 uA at tt), OTA diode stack halved with
+       it, class-A source cut to 14 units (40 uA at tt, 32 uA at ss_cold).
+   * - The start-up pull-up (0.3u/20u) drew about 1.2 uA once the core ran.
+     - A single short device on ENHB.
+     - Four 0.3u/10u devices in series.
+   * - With XMG2 made drawable (0.3 um), VDD good came at 1.003 V at ss, 0 C
+       and VDDH 3.63 V, above the 0.937 V at which a level shifter with a
+       high input flips against the clear. The 0.15 um device released late
+       at ff and 0 C as well.
+     - The 4 um NMOS of the detector tracked the shifter's 0.45 um pull-down
+       poorly over temperature.
+     - A 0.45u/1u NMOS against eight 0.3u/10u PMOS in series. VDD good is
+       seen at 0.61 to 0.79 V over the crossings, at least 94 mV below the
+       shifter's flip.
+   * - During a VDDH-first ramp the clear dropped while VDDH passed about
+       1.1 V, and shifter outputs reached 0.76 V at VDDH = 1 V (tt, 0 C).
+     - The detector's weak pull-up let vgd lag the ramp.
+     - MIM capacitors from vgd and from CLRH to VDDH hold the clear during
+       the ramp. The highest switch gate voltage is now 0.36 V.
+   * - The first RC timer fired at 9.66 us at ff_hot with VDD at 1.08 V.
+     - rhigh and cap_cmim spread R C by 2.5 to 1 over the corners
+       (rhigh -2300 ppm/K, 1020 to 1700 ohm/sq), so 15 us at tt puts
+       ff_hot under 10 us.
+     - RT lengthened to 111 um. The timer is centred at 18.5 us at tt and
+       spans 10.96 to 27.38 us over the corners and both ends of VDD.
+   * - A 0.3 um recharge PMOS left CT at 77 % of VDD at ff_hot, and the timer
+       fell to 9.0 us.
+     - The recharge lasts one delay tap, which is shortest at ff_hot.
+     - The recharge PMOS stays at 2 um (100 % recharge at every corner).
+
+1.5 Settling measurement
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - settle.tcl read ``Inf``, ``1e999`` and ``0x10`` as data.
+     - Tcl's number parser takes them as numbers.
+     - Such words are refused by their characters and by an overflow check.
+   * - Ten slips planted in a copy of settle.tcl passed its 20 tests, and a
+       nan output stopped the suite.
+     - The tests had no case with the larger excursion on the positive side,
+       no truncated or backwards record, and ``near`` accepted nan.
+     - 52 tests with known answers; ``tests/mutants.tcl`` applies 20 planted
+       slips to copies and each must fail the suite.
 
 2. Channel
 ==========
@@ -168,6 +237,21 @@ Entries name the block and the run that showed the failure.
        d_cosim with 5 ns bridge edges (standing for the flops and their
        buffers), and ngspice's own truncation tolerance for XSPICE (trtol 1).
        An override to trtol 7 halved the time points but stopped at ff_hot.
+   * - Every pulse after the first went from GAP to CLAMP without slewing,
+       and TRIP stayed high through IDLE (two-pulse Icarus case).
+     - trip_q was cleared only by a strobe outside recovery, but the strobe
+       runs only in SLEW.
+     - trip_q is cleared from the CLK domain for the first period of STIM.
+   * - A floating WE collects the off cells' leakage (1.7 nA at ff_hot) and
+       drifts toward 35 mV in IDLE, which the next recovery does not return
+       to.
+     - Nothing held WE in IDLE.
+     - S_IDLE (WE to VCM) closed in IDLE and OFF, decoded from the sequencer
+       state and not gated by kpc_clkgen.
+   * - ``make channel`` ran 48 minutes and stopped before plotting.
+     - ``signoff sim`` exits non-zero on a missed row.
+     - The target plots whenever ngspice finished, lists the missed rows and
+       fails only when the run failed.
    * - At ff_hot the sequencer never left reset and no pulse was given.
      - The missing-clock timer tripped in about 7 us, inside the 9 us low
        phase of CLK, because the constant-gm current is 1.4 times typical at

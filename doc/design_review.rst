@@ -148,3 +148,141 @@ gives the result and what was done.
        top plates stay between 0.02 and 1.06 V at WE - RE = 1.4 V.
      - comp_stress bench, project row comp_thin_gate_stress (margin against
        1.1 VDD at every corner).
+
+4. Landing review of the first cut
+==================================
+
+The first cut was read against the specification and the plan, with block
+runs, an Icarus run of the sequencer and a CI run in a fresh clone. The table
+gives each failing case, the fix and the run or row that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - trip_q was cleared only by a strobe outside recovery, and the strobe
+       runs only in SLEW, so every pulse after the first went from GAP to
+       CLAMP without slewing.
+     - serious
+     - trip_q is cleared from the CLK domain for the first period of STIM.
+     - Icarus test with two pulses and the strobe only while CMPEN is high
+       (project row seq_two_pulse); pulses bench on transistors with NSTIM 5,
+       NGAP 2 and NREC 20 (project row second_pulse_trip).
+   * - L2
+     - The missing-clock timer fired at 9.2 us at ff with VDD 1.08 V, inside
+       the 9 us low phase.
+     - serious
+     - Time set by an rhigh resistor and a 6 pF cap_cmim. It is centred at
+       18.5 us at tt, because the kit's R C spread (2.5 to 1 over the
+       corners) puts ff_hot under 10 us when tt is 15 us.
+     - Project row missing_clock_timer at every corner with VDD at 1.08 V and
+       1.32 V.
+   * - L3
+     - WE floated in IDLE and drifted toward 35 mV on the off cells' leakage.
+     - serious
+     - S_IDLE holds WE at VCM in IDLE and OFF, decoded from the sequencer
+       state and not gated by kpc_clkgen.
+     - idle bench, project row idle_offset at every corner.
+   * - L4
+     - Every S_LIN closure kicks WE - RE while the OTA output rests at a rail.
+     - minor
+     - The channel bench prints kick_600_mv (largest excursion of the 1 us
+       moving mean) and quiet_1mv_us. Parking the output at the diode level
+       was tried and made the kick worse, so it was not built.
+     - Project row kick_600us at every corner; quiet time in the datasheet.
+   * - L5
+     - Recovery power 338 uW at tt against 300 uW.
+     - serious
+     - Core halved, OTA stack halved with it, class-A source cut to 14 units.
+     - Row power_recovery (attempt 2).
+   * - L6
+     - The loop and ota_offset benches biased the OTA from an ideal 10 uA.
+     - serious
+     - Each OTA in those benches is biased by its own kpc_bias.
+     - Rows loop_pm, clamp_pole, clamp_gain.
+   * - L7
+     - A channel transient takes 25 to 55 minutes on one thread against 12.
+     - serious
+     - Not fixed in this release. See L10.
+     - Listed in signoff/pending with the measured times.
+   * - L8
+     - Ten slips planted in a copy of settle.tcl passed its tests, and a nan
+       output stopped the suite.
+     - serious
+     - 52 known-answer tests; ``near`` rejects nan; the fixed count line in the
+       Makefile is gone.
+     - tests/test_settle.tcl and tests/mutants.tcl (20 planted slips, each
+       must fail the suite), both in ``make test``.
+   * - L9
+     - kpc_bias XMG2 was an hv PMOS of W = 0.15 um.
+     - serious
+     - Eight 0.3u/10u PMOS in series against a 0.45u/1u NMOS; every device
+       is at or above the kit's minimum.
+     - Project rows vdd_good_threshold and clear_margin at 0 and 85 C with
+       VDDH at 2.97 and 3.63 V.
+   * - L10
+     - Channel runs stopped with "timestep too small" at other solver
+       settings and with other phase lengths.
+     - serious
+     - Not fixed in this release. The trials are recorded in the design
+       notes.
+     - Listed in signoff/pending.
+   * - L11
+     - Latch offset sigma 3.11 mV at ff_hot.
+     - serious
+     - See the comparator entries of the design notes.
+     - ``make mismatch``, figures in the datasheet.
+   * - L12
+     - ``make channel`` stopped before plotting whenever a row missed.
+     - minor
+     - The target plots whenever ngspice finished, lists missed rows and
+       fails only when the run failed; the plot goes under build/.
+     - ``make channel``.
+
+5. Review of the changes
+========================
+
+The changes of the landing review were read once more by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - A lost clock holds the drive window shut, so a clamp that holds WE in
+       IDLE cannot run in the IDLE the timer resets into.
+     - S_IDLE, decoded from the state and not from kpc_clkgen.
+     - stopclk bench (CLK stopped low in SLEW, low in CLAMP and high in
+       SLEW), project rows stopped_clock_charge and stopped_clock_residual.
+   * - C2
+     - A clamp running in IDLE sits at the OTA offset and fails the
+       pre-pulse row.
+     - S_IDLE instead of the clamp.
+     - Rows pre_pulse_level and idle_offset.
+   * - C3
+     - OUT parked at VCM would sink about 0.35 mA from VCM.
+     - Parking by a switch from x to OUT was tried instead and not adopted
+       (design notes).
+     - Project row kick_600us.
+   * - C4
+     - A two-pulse transistor case takes 2.1 ms, a long-pause leakage row
+       seconds, and a logic bench with a strobe every period passes the
+       faulty register.
+     - Two pulses in Icarus with the strobe only while CMPEN is high; short
+       phase lengths on transistors; the IDLE offset from 1 ms of IDLE that
+       starts at 35 mV.
+     - Rows seq_two_pulse, second_pulse_trip, idle_offset.
+   * - C5
+     - Power stays near 340 uW unless the core itself is halved.
+     - Core halved, mirrored currents kept by ratio, source at 14 units.
+     - Row power_recovery.

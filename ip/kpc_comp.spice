@@ -18,7 +18,9 @@ XMSPB bpb PHISB RE VDDH sg13_hv_pmos w=0.5u l=4u
 * ---------------------------------------------------------------------------
 * reference switches S_2
 * ---------------------------------------------------------------------------
-* VTH and VCM arrive through the equal RC filters of kpc_cref.
+* VTH and VCM arrive through the equal RC filters of kpc_cref. Wider
+* switches recover the LATCH kick faster, but at 4 um the bottom plates
+* stepped so fast that the stress case took a top plate to -0.28 V.
 XM2NA bpa S2  VTH VSS  sg13_hv_nmos w=0.5u l=1u
 XM2PA bpa S2B VTH VDDH sg13_hv_pmos w=0.5u l=1u
 XM2NB bpb S2  VCM VSS  sg13_hv_nmos w=0.5u l=1u
@@ -38,7 +40,10 @@ XMRB tpb RSTT VLCM VSS sg13_lv_nmos w=1u l=0.13u
 * top-plate clamps
 * Followers from VLCM hold each top plate between 0 V and 1.1 V when the
 * electrode sits far from the trip point. Near the trip point both top
-* plates sit at VLCM, where each clamp leaks about 60 pA at tt.
+* plates sit at VLCM, where each clamp leaks about 60 pA at tt. At ff_hot
+* the opening of S_S pulls both plates 0.14 V below VLCM for 50 ns and the
+* NMOS clamps conduct, worth 0.66 mV of sigma there; a 0.5u/2u clamp cut
+* that but let the stress case take a top plate to -0.5 V.
 XMCA VDD VLCM tpa VSS sg13_lv_nmos w=2u l=0.5u
 XMCB VDD VLCM tpb VSS sg13_lv_nmos w=2u l=0.5u
 XMDA VSS VLCM tpa VDD sg13_lv_pmos w=2u l=0.5u
@@ -55,14 +60,31 @@ XIL latb LATCH VDD VSS sg13g2_inv_2
 XDL latd latb      VDD VSS sg13g2_dlygate4sd1_1
 XOR rstb latb latd VDD VSS sg13g2_or2_2
 
-* input pair 16 um^2 each, 0.8 mV sigma at the gates
-XMT  tail latb VDD  VDD sg13_lv_pmos w=4u  l=0.13u ng=2
-XM1A xa   tpa  tail VDD sg13_lv_pmos w=16u l=1u    ng=4
-XM1B xb   tpb  tail VDD sg13_lv_pmos w=16u l=1u    ng=4
-XM3A outa outb xa   VDD sg13_lv_pmos w=4u  l=0.5u
-XM3B outb outa xb   VDD sg13_lv_pmos w=4u  l=0.5u
-XM5A outa outb VSS  VSS sg13_lv_nmos w=2u  l=0.5u
-XM5B outb outa VSS  VSS sg13_lv_nmos w=2u  l=0.5u
+* A weak tail keeps the input pair in weak inversion for about 10 ns of
+* integration and slows the tail step that kicks both top plates. With the
+* first tail (4u/0.13u) the latch pair's mismatch and the kick recovering
+* through S_2 gave sigma 3.35 mV at ff_hot.
+XMT  tail latb VDD  VDD sg13_lv_pmos w=1u  l=0.5u
+
+* input pair, four 4u/1u fingers a side for the common-centroid row
+XM1A1 xa  tpa  tail VDD sg13_lv_pmos w=4u  l=1u
+XM1A2 xa  tpa  tail VDD sg13_lv_pmos w=4u  l=1u
+XM1A3 xa  tpa  tail VDD sg13_lv_pmos w=4u  l=1u
+XM1A4 xa  tpa  tail VDD sg13_lv_pmos w=4u  l=1u
+XM1B1 xb  tpb  tail VDD sg13_lv_pmos w=4u  l=1u
+XM1B2 xb  tpb  tail VDD sg13_lv_pmos w=4u  l=1u
+XM1B3 xb  tpb  tail VDD sg13_lv_pmos w=4u  l=1u
+XM1B4 xb  tpb  tail VDD sg13_lv_pmos w=4u  l=1u
+
+* latch
+XM3A1 outa outb xa  VDD sg13_lv_pmos w=4u  l=0.5u
+XM3A2 outa outb xa  VDD sg13_lv_pmos w=4u  l=0.5u
+XM3B1 outb outa xb  VDD sg13_lv_pmos w=4u  l=0.5u
+XM3B2 outb outa xb  VDD sg13_lv_pmos w=4u  l=0.5u
+XM5A1 outa outb VSS VSS sg13_lv_nmos w=4u  l=1u
+XM5A2 outa outb VSS VSS sg13_lv_nmos w=4u  l=1u
+XM5B1 outb outa VSS VSS sg13_lv_nmos w=4u  l=1u
+XM5B2 outb outa VSS VSS sg13_lv_nmos w=4u  l=1u
 
 * precharge low
 XMPXA xa   rstb VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -78,19 +100,12 @@ XMEQ  outa rstb outb VSS sg13_lv_nmos w=1u l=0.13u
 * ---------------------------------------------------------------------------
 * SR latch
 * ---------------------------------------------------------------------------
-XNRA TRIP  outa tripb VDD VSS sg13g2_nor2_1
-XNRB tripb outb TRIP  VDD VSS sg13g2_nor2_1
+* Inverters give both outputs the same load in either state of the latch.
+* A NOR latch on the outputs loaded them by its state, and the trip point
+* moved 0.9 mV with the previous decision at ff_hot.
+XIA  sna   outa VDD VSS sg13g2_inv_1
+XIB  snb   outb VDD VSS sg13g2_inv_1
+XNDA TRIP  snb  tripb VDD VSS sg13g2_nand2_1
+XNDB tripb sna  TRIP  VDD VSS sg13g2_nand2_1
 
-* ---------------------------------------------------------------------------
-* wire loads
-* ---------------------------------------------------------------------------
-CWBPA bpa  VSS 10f
-CWBPB bpb  VSS 10f
-CWTPA tpa  VSS 5f
-CWTPB tpb  VSS 5f
-CWXA  xa   VSS 2f
-CWXB  xb   VSS 2f
-CWOA  outa VSS 2f
-CWOB  outb VSS 2f
-CWTR  TRIP VSS 20f
 .ends kpc_comp

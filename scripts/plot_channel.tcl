@@ -16,6 +16,20 @@ if {[llength $records] != 1} {
 }
 set record [lindex $records 0]
 
+# a record cut short by a failed transient is not plotted
+set log [file join [file dirname $record] run.log]
+if {![file readable $log]} {
+    puts stderr "plot_channel: no ngspice log beside $record"
+    exit 1
+}
+set channel [open $log r]
+set text [read $channel]
+close $channel
+if {[regexp -line {^.*(simulation\(s\) aborted|Timestep too small).*$} $text line]} {
+    puts stderr "plot_channel: the channel run failed: [string trim $line]"
+    exit 1
+}
+
 # Columns: time, V(WE) - V(RE); time, V_C; time, recovery flag; time, TRIP.
 set script [string map [list @RECORD@ $record @OUTPUT@ $output] {
 set terminal png size 900,600 font ",10"

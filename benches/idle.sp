@@ -1,0 +1,35 @@
+* kakpulseclamp IDLE offset: V_C starts at 35 mV with WE and RE on VCM
+* ============================================================================
+* idle.sp    IDLE recovery of a charged electrode and its offset
+* ============================================================================
+* 35 mV is where the off IDAC cells' leakage would drive a floating WE at
+* ff_hot. CLK stops after three periods: S_IDLE is decoded from the
+* sequencer's state and must hold WE at VCM with the clock lost as well.
+.param code = 13
+.param nstim = 30
+.param ngap = 20
+.param nrec = 100
+.param nclk = 3
+.param clk_stop_high = 0
+.param start1 = 1
+.param start2 = 2
+.param vc0 = 35m
+.include channel_setup.inc
+
+* ---------------------------------------------------------------------------
+* run and figures
+* ---------------------------------------------------------------------------
+.control
+save we re tw tr xdut.clklost
+tran 100n 1m 0 2u
+let diff = v(we) - v(re)
+let vc = v(we) - v(tw) + v(tr) - v(re)
+meas tran lost_at when v(xdut.clklost)=0.6 rise=1
+meas tran idle_mean avg diff from=990u to=1000u
+meas tran vc_end find vc at=1000u
+let idle_offset_mv = idle_mean*1e3
+let vc_end_mv = vc_end*1e3
+let lost_us = lost_at*1e6
+print idle_offset_mv vc_end_mv lost_us
+.endc
+.end
