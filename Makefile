@@ -9,7 +9,7 @@ MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RTL       := rtl/kpc_seq.sv rtl/kpc_seq_cosim.sv
 CORNER    ?= tt
 
-.PHONY: all cosim gds layout-png test test-settle test-mutants seq-reset channel crossings mismatch signoff check clean
+.PHONY: all cosim gds layout-png test test-settle test-mutants seq-reset channel compliance crossings mismatch signoff check clean
 
 all: cosim gds
 
@@ -96,6 +96,11 @@ crossings: $(COSIM) $(GDS)
 	-signoff sim benches/crossings.toml $(CROSS_BENCHES) --samples 0 \
 	    --corner ss_cold_rbcs,ff_hot_rwcs --out $(BUILD)/crossings/passives \
 	    | tee $(BUILD)/crossings_passives.log
+
+# One case past the 2.2 V compliance: full-scale code for 150 us.
+compliance: $(COSIM) $(GDS)
+	-signoff sim $(CONFIG) channel --corner tt --at code=63 --at nstim=15 \
+	    --out $(BUILD)/compliance | tee $(BUILD)/compliance.log
 
 # The 40-sample rows at the slow and fast corners; CI runs them at tt.
 mismatch: $(COSIM) $(GDS)

@@ -2,16 +2,17 @@
 * ============================================================================
 * stopclk.sp    charge past balance and V_C left after a lost clock
 * ============================================================================
-* stop_case 1 stops CLK low in the last slewing window before the trip, so ND
-* stays on until the missing-clock timer fires; 2 stops it low two periods
-* into CLAMP; 3 stops it high in the same slewing period. The timer then
+* stop_case 1 stops CLK low at 201 us, in the last slewing window before the
+* trip (seen at 211 us at tt), so ND stays on until the missing-clock timer
+* fires; 2 stops it low at 241 us, in CLAMP; 3 stops it high at 200 us, in the
+* same slewing period. The timer then
 * resets the sequencer, and S_IDLE recovers the electrode passively.
 .param stop_case = 1
 .param code = 13
 .param nstim = 10
 .param ngap = 2
 .param nrec = 40
-.param nclk = {stop_case == 1 ? 22 : (stop_case == 2 ? 24 : 21)}
+.param nclk = {stop_case == 1 ? 20 : (stop_case == 2 ? 24 : 19)}
 .param clk_stop_high = {stop_case == 3 ? 1 : 0}
 .param start1 = 45u
 .param start2 = 1

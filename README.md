@@ -16,13 +16,14 @@ figure is the residual electrode voltage 600 us after recovery starts.
                |                                               |
   IREF --> kpc_idac (63 hv PMOS units) ----+---- WE -----+   kpc_clkgen <-- CLK (100 kHz)
                                            |             |     |  phases, drive window,
-  EN ----> kpc_bias (constant gm, VDD-good |  kpc_hvsw   |     |  missing-clock timer
+  EN ----> kpc_bias (constant gm, VDD-good |  kpc_hvsw   |     |  missing-clock timer (RT CT)
            clear, VLCM)                    |  ND, S_LIN, |     v
-                |                          |  S_H + C_H  |   kpc_seq (SystemVerilog,
-                v                          |  S_REG,     |     d_cosim in ngspice) <-- START,
-           kpc_ota (clamp, G = 3.4 mS) ----+  S_RECM ----+---- RE         CODE, NSTIM, NGAP, NREC
-                                           |             |     |
-           kpc_comp (2 x 500 fF, lv StrongARM, SR latch) --> TRIP, BUSY
+                |                          |  S_H + C_H, |   kpc_seq (SystemVerilog,
+                v                          |  S_IDLE,    |     d_cosim in ngspice) <-- START,
+           kpc_ota (clamp, G = 3.2 mS) ----+  S_REG,     |         CODE, NSTIM, NGAP, NREC
+                                           |  S_RECM ----+---- RE
+                                           |             |
+  VTH, VCM --> kpc_cref --> kpc_comp (2 x 500 fF, lv StrongARM, NAND latch; drawn) --> TRIP, BUSY
            every hv gate through its own kpc_ls (1.2 V to 3.3 V, cleared while VDD is low)
 ```
 
@@ -83,17 +84,24 @@ The plot was drawn by `scripts/plot_channel.tcl` from the tt channel run of that
 Tools: `signoff` is needed to judge the design. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. The benches run in ngspice 45 with the IHP SG13G2 models in
 `$PDK_ROOT/ihp-sg13g2`, the sequencer is compiled by Verilator through ngspice's `vlnggen`, the
-reset test runs in Icarus Verilog, and the scripts need Tcl 8.6 and gnuplot.
+reset test runs in Icarus Verilog, the comparator is drawn by Magic with the kit's device
+generators and plotted by KLayout, and the scripts need Tcl 8.6, gnuplot and patch.
 
-The main job runs the whole channel at the typical corner and plots the differential electrode
-voltage to `doc/channel_tt.png`:
+The main job runs the whole channel at the typical corner, plots the differential electrode
+voltage to `build/channel_tt.png` and lists any row that missed. It fails only when the
+transient itself failed:
 
     make channel
 
-The tests that CI runs (the measurement-script tests, the sequencer reset test, and
-`signoff run` on `signoff/kakpulseclamp.toml`, followed by the open items) are:
+The tests that CI runs (the measurement-script tests and their planted slips, the sequencer
+reset and two-pulse test, `signoff run` on `signoff/kpc_comp.toml` and on
+`signoff/kakpulseclamp.toml`, followed by the open items) are:
 
     make check
+
+Longer runs stay outside CI and are recorded in `doc/design_notes.rst`: `make crossings` (each
+block's shortest bench at the crossings of the ranges), `make mismatch` (the 40-sample rows at
+ss_cold and ff_hot) and `make compliance` (one pulse past the 2.2 V compliance).
 
 ## 4. Files
 
@@ -103,11 +111,12 @@ The table below lists where each part lives.
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit for each block, and `kpc_channel.spice`, which wires them |
 | `rtl/` | `kpc_seq.sv`, the sequencer, and its one-vector wrapper for d_cosim |
-| `benches/` | plain ngspice decks, one for each bench of `signoff/kakpulseclamp.toml` |
+| `benches/` | plain ngspice decks, one for each bench, `channel_setup.inc` shared by the whole-channel decks, and the crossing corners |
+| `layout/` | `kpc_comp.tcl`, the Magic script that draws the comparator, and its plot script |
 | `scripts/` | `settle.tcl` (settling figures of the channel run) and `plot_channel.tcl` |
-| `tests/` | tests of the measurement script, the sequencer reset test and the planted faults |
-| `signoff/` | the configuration, the copy of the locked limits, and `pending`, the open items |
-| `doc/` | datasheet, design review table, design notes and the changes from the 180 nm design |
+| `tests/` | tests of the measurement script and its planted slips, the sequencer test and the planted faults |
+| `signoff/` | the two configurations, the copy of the locked limits, and `pending`, the open items |
+| `doc/` | datasheet, design review table, design notes, the changes from the 180 nm design and plots |
 
 ## 5. Open items
 
