@@ -8,6 +8,7 @@ GDS       := $(BUILD)/gds/kpc_comp.gds
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RTL       := rtl/kpc_seq.sv rtl/kpc_seq_cosim.sv
 CORNER    ?= tt
+JOBS      ?= 2
 
 .PHONY: all cosim gds layout-png test test-settle test-mutants seq-reset channel compliance crossings mismatch signoff check clean
 
@@ -86,14 +87,14 @@ channel: $(COSIM) $(GDS)
 # VDDH high, and each passive corner against the opposite transistor corner.
 CROSS_BENCHES := startup clkgen idac_fs latch_offset comp_stress loop ota_offset idle
 crossings: $(COSIM) $(GDS)
-	-signoff sim benches/crossings.toml $(CROSS_BENCHES) --samples 0 --corner ss_cold \
+	-signoff sim benches/crossings.toml $(CROSS_BENCHES) -j $(JOBS) --samples 0 --corner ss_cold \
 	    --at temp=85 --out $(BUILD)/crossings/ss_hot | tee $(BUILD)/crossings_ss_hot.log
-	-signoff sim benches/crossings.toml $(CROSS_BENCHES) --samples 0 --corner ff_hot \
+	-signoff sim benches/crossings.toml $(CROSS_BENCHES) -j $(JOBS) --samples 0 --corner ff_hot \
 	    --at temp=0 --out $(BUILD)/crossings/ff_cold | tee $(BUILD)/crossings_ff_cold.log
-	-signoff sim benches/crossings.toml $(CROSS_BENCHES) --samples 0 --corner tt \
+	-signoff sim benches/crossings.toml $(CROSS_BENCHES) -j $(JOBS) --samples 0 --corner tt \
 	    --at vdd=1.08 --at vddh=3.63 --out $(BUILD)/crossings/vdd_low_vddh_high \
 	    | tee $(BUILD)/crossings_vdd_low_vddh_high.log
-	-signoff sim benches/crossings.toml $(CROSS_BENCHES) --samples 0 \
+	-signoff sim benches/crossings.toml $(CROSS_BENCHES) -j $(JOBS) --samples 0 \
 	    --corner ss_cold_rbcs,ff_hot_rwcs --out $(BUILD)/crossings/passives \
 	    | tee $(BUILD)/crossings_passives.log
 
@@ -102,9 +103,11 @@ compliance: $(COSIM) $(GDS)
 	-signoff sim $(CONFIG) channel --corner tt --at code=63 --at nstim=15 \
 	    --out $(BUILD)/compliance | tee $(BUILD)/compliance.log
 
-# The 40-sample rows at the slow and fast corners; CI runs them at tt.
+# The 40-sample offset rows at the slow and fast corners; CI runs them at tt.
+# idac_lin is not run here: its deck never uses {vdd}, so signoff refuses it
+# at named corners.
 mismatch: $(COSIM) $(GDS)
-	-signoff sim $(CONFIG) latch_offset ota_offset idac_lin --corner ss_cold,ff_hot \
+	-signoff sim $(CONFIG) latch_offset ota_offset -j $(JOBS) --corner ss_cold,ff_hot \
 	    --out $(BUILD)/mismatch | tee $(BUILD)/mismatch.log
 
 signoff: $(COSIM) $(GDS)

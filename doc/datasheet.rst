@@ -44,13 +44,17 @@ TRIP, BUSY                    out    1.2 V    handover seen, sequence running
 ------------
 
 The sequencer steps through the states below on rising edges of CLK. Recovery
-starts (t0) when the gap ends, and NREC counts from t0. EN low, VDD below about
-0.8 V or a lost clock reset it to IDLE asynchronously. EN low also opens RE.
+starts (t0) when the gap ends, and NREC counts from t0. EN low, VDD below its
+good threshold (0.61 to 0.79 V over the crossings) or a lost clock reset it to
+IDLE asynchronously. EN low also opens RE. S_IDLE holds WE at VCM in IDLE and
+OFF. It is decoded from the sequencer state, so a lost clock or EN low also
+leaves the electrode shorted to VCM through the spread resistance. TRIP is
+cleared when STIM begins.
 
 ======= ============ ===================== ===================== ==============
 State   RE           WE                    Clamp OTA             Comparator
 ======= ============ ===================== ===================== ==============
-IDLE    VCM          open                  biased, disconnected  idle
+IDLE    VCM          VCM through S_IDLE    biased, disconnected  idle
 STIM    VSS          IDAC, CODE cells on   disconnected          idle
 GAP     VSS          open                  disconnected          idle
 SLEW    VCM          ND in drive window    C_H tracks in phase   every period
@@ -77,8 +81,9 @@ strobe of the trip register     CLK falling             460 ns
 drive window opens              CLK falling             578 ns
 =============================== ======================= ==========
 
-A missing-clock timer (a bias current into 6 pF, recharged at every CLK edge)
-opens ND and S_LIN and resets the sequencer when no edge comes for 12 to 22 us.
+A missing-clock timer (an rhigh resistor discharging 6 pF, recharged at every
+CLK edge) opens ND and S_LIN and resets the sequencer when no edge comes for
+10.96 to 27.38 us over the corners and both ends of VDD (18.5 us at tt).
 
 4. Characteristics
 ==================
@@ -113,6 +118,21 @@ Shutdown current at 85 C            5 max          0.30 / 0.19 / 0.62         uA
 While S_LIN is open the clamp OTA output rests at a rail, so each closure
 gives WE - RE a short kick. In the period that ends 600 us after t0 the peak
 excursion is 44 mV at tt, while the period mean is 0.042 mV.
+
+4.1 Mismatch at the three corners
+---------------------------------
+
+The table gives the 40-sample offset sigmas at every corner. The ss_cold and
+ff_hot columns come from ``make mismatch`` (2026-12-23, working tree of commit
+a4b1095 with the comparator extracted, outside CI); the tt column comes from
+the CI run named in section 4. The IDAC linearity rows ran at tt only.
+
+=================================== ========== ======= ======= ======= ====
+Parameter                           Limit      tt      ss_cold ff_hot  Unit
+=================================== ========== ======= ======= ======= ====
+Latch offset sigma, extracted       3 max      TT_LATCH 0.873   1.380   mV
+Clamp OTA offset sigma, schematic   1.5 max    TT_OTA  0.842   0.860   mV
+=================================== ========== ======= ======= ======= ====
 
 5. Passive recharge
 ===================

@@ -123,6 +123,36 @@ Entries name the block and the run that showed the failure.
        on lv PMOS at ff_hot.
      - The falling output coupled through the latch gates.
      - An NMOS equaliser joins the outputs during precharge.
+   * - Latch offset sigma 3.11 to 3.35 mV at ff_hot (40 and 20 samples).
+       Runs with mismatch on one device group at a time gave, at ff_hot,
+       2.57 mV from the latch NMOS, 1.12 mV from the input pair, 1.02 mV from
+       S_2 and 1.00 mV from the latch PMOS.
+     - The input pair integrated for about 3 ns in strong inversion, so the
+       1 um^2 latch NMOS dominated, and the LATCH kick on the top plates
+       recovered through mismatched S_2 switches.
+     - A weak tail (1u/0.5u) gives about 10 ns of weak-inversion integration,
+       and the latch devices are larger. Sigma is now 0.93 / 0.87 / 1.38 mV
+       at tt / ss_cold / ff_hot, extracted. The decision at 1 mV takes 14,
+       23 and 12 ns.
+   * - S_2 at 4 um gave 1.55 mV at ff_hot but a thin-gate stress margin of
+       -145 mV.
+     - The bottom plates stepped faster than the top-plate clamps follow.
+     - S_2 stays at 0.5 um.
+   * - The first extracted layout had 1.36 mV (tt) and 2.37 mV (ff_hot) of
+       systematic offset.
+     - The tpa track ran beside outa, and the latb trunk beside the tpb
+       trunk.
+     - Mirrored track neighbours for each side and top-plate trunks over the
+       dummies: -0.32 / -0.38 / +0.14 mV.
+   * - The layout script's devices lost their labels.
+     - A Tcl procedure named ``label`` hid Magic's command, which the
+       generators call.
+     - Renamed to ``pinlabel``.
+   * - latch_offset took 41 CPU seconds a sample.
+     - Twelve 1.4 us transients at a 0.5 ns step.
+     - Edges start at 100 ns, 10 ns maximum step, a search on decision times
+       in five or six runs: 7 CPU seconds a sample, within 0.024 mV of the
+       old bench.
 
 1.4 kpc_bias and kpc_clkgen
 ---------------------------
@@ -259,3 +289,193 @@ Entries name the block and the run that showed the failure.
      - The timer sink was cut to about 1/45 of the core current, so the timer
        trips near 17 us at tt and 12 us at ff_hot.
 
+
+3. Channel run robustness and run time
+======================================
+
+The first-cut channel transient at tt took 25.4 CPU minutes for 1265 us
+(124,608 time points). About 476 points fall in each 10 us period of STIM and
+GAP, almost all in the first nanosecond after each CLK edge, where the kit
+cells switch at steps of 5 ps, and about 1300 in each recovery period. Newton
+takes about seven iterations a point, and device evaluation is 86 % of the
+time. In an 80 us trial the 16 level shifters took 43 % of the evaluation time
+and the IDAC 22 %.
+
+Runs with short phase lengths (NSTIM 10, NGAP 5, NREC 20, 360 us) stopped with
+"timestep too small" on every netlist tried, including the first-cut netlist
+whose own sequence completes. The stops fall on switching events: CLK edges in
+STIM and recovery, the opening of the drive window in SLEW (before the ND gate
+moves, while its level shifter flips), and the IDAC cells switching at the
+start and end of STIM. The reported node is usually vcm, the first node that
+is not held by a source. The table lists the trials, each run once at tt on
+one thread with the time at which it stopped. A change moves the stop to
+another event rather than removing it, so none of them is a fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Trial (short sequence unless named)
+     - Stop
+     - Conclusion
+   * - First-cut netlist (commit 5834b88)
+     - 270.000 us, CLK edge
+     - fragility predates this release
+   * - Present netlist, reference settings
+     - 230.001 us
+     -
+   * - 100 nF decoupling on VCM; with trapezoidal method; with reltol 1e-3
+     - 270.0, 201.57 (node vcm), 201.57 us
+     - decoupling does not help
+   * - d_cosim delay 50 ns; bridge input delay 5 ns; CLK edges off round
+       times; no cshunt
+     - 150.06, 231.57, 251.57 (vcm), 290.0 us
+     -
+   * - Sequencer replaced by PWL sources (no XSPICE at all)
+     - 201.57 us, node vcm
+     - not caused by d_cosim or the bridges
+   * - Without the comparator; without S_IDLE; without S_LIN; 1 pF on the
+       tissue nodes
+     - 271.57, 221.55, 130.00, 291.59 us
+     -
+   * - Without the IDAC, the OTA and the comparator together
+     - completes
+     - needs the IDAC, or the OTA and the comparator
+   * - Without the IDAC and the OTA; without the IDAC and the comparator
+     - completes; completes
+     -
+   * - Without the OTA and the comparator (IDAC present)
+     - 211.57 us
+     -
+   * - Without kpc_clkgen (no drive window, no sampling)
+     - completes
+     -
+   * - All rhigh and rppd as ideal resistors; all cap_cmim as ideal
+       capacitors; rshunt 1e9
+     - 201.51, 231.56, 130.00 us
+     - not the kit's resistor or capacitor models
+   * - itl4 100; gmin 1e-10; abstol 1e-10; abstol 1e-9 with vntol 1e-5;
+       pivrel 1e-2; KLU; maxord 1
+     - 50.02 to 331.55 us
+     - looser tolerances move the stop
+   * - Maximum step 50, 20, 10 and 5 ns
+     - 50.02 to 321.59 us
+     -
+   * - xtrtol 7 (the trtol that ngspice uses without XSPICE)
+     - 261.59 us
+     - about twice as fast a simulated microsecond
+   * - S_IDLE and the IDAC cells switched 20 ns after S_RECM and S_REG
+       (break-before-make)
+     - 150.02 us (end of STIM)
+     - removes the stop at the start of STIM only
+   * - Whole channel bench (NSTIM 30), present netlist: reference settings;
+       xtrtol 7; maximum step 10 ns; without S_IDLE; S_IDLE 10 um
+     - 270.0, 270.0, 561.58, 561.56, 330.0 us
+     -
+   * - Two-pulse bench (NSTIM 5, NGAP 2, NREC 20, 620 us), reference
+       settings
+     - completes, 19 CPU minutes
+     -
+
+The stall was not isolated in these trials, and it stays open in
+``signoff/pending`` with the run time. The benches in CI are the ones that
+complete at the reference settings (method gear, reltol 1e-4), and every
+figure in the README comes from such a completed run.
+
+4. Crossings
+============
+
+``make crossings`` ran every block's shortest bench once at the crossings
+that the ranges allow, on the schematic with the comparator extracted (run of
+2026-12-23 on commit a4b1095 with the working tree's Makefile, 12 CPU
+minutes). The corner names are those of ``benches/crossings.toml``: ss_hot is
+ss_cold at 85 C, ff_cold is ff_hot at 0 C, and the passive columns pair ss
+transistors with bcs resistors and capacitors, and ff transistors with wcs
+ones. Every one of the 96 row evaluations was met. The table gives the
+figures nearest their limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 15 15
+
+   * - Figure (limit)
+     - ss, 85 C, supplies low
+     - ff, 0 C, supplies high
+     - tt, VDD 1.08 V, VDDH 3.63 V
+     - ss, bcs passives
+     - ff, wcs passives
+   * - loop_pm (60 deg min)
+     - 85.6
+     - 76.4
+     - 81.3
+     - 77.2
+     - 85.2
+   * - clamp_pole (0 to 0.9)
+     - 0.466
+     - 0.115
+     - 0.270
+     - 0.235
+     - 0.393
+   * - clamp_gain (2 to 6.8 mS)
+     - 2.61
+     - 3.94
+     - 3.33
+     - 3.54
+     - 2.87
+   * - OTA systematic offset (mV)
+     - 0.27
+     - -0.12
+     - -0.01
+     - -0.25
+     - 0.38
+   * - IDAC full scale, 0 to 2.2 V (uA)
+     - 638.3 to 639.0
+     - 644.0 to 644.6
+     - 643.4 to 643.9
+     - 638.8 to 639.4
+     - 643.6 to 644.0
+   * - bias_startup (20 us max)
+     - 3.42
+     - 4.56
+     - 3.50
+     - 3.59
+     - 4.41
+   * - VDD-good threshold (V) and clear margin (mV)
+     - 0.696 / 165
+     - 0.695 / 124
+     - 0.724 / 151
+     - 0.763 / 126
+     - 0.635 / 164
+   * - missing_clock_timer (10 to 30 us)
+     - 22.3
+     - 13.2 to 13.4
+     - 18.4
+     - 13.4 to 13.5
+     - 22.4 to 22.8
+   * - phase_nonoverlap (20 ns min)
+     - 74.3
+     - 43.9
+     - 61.3
+     - 44.7
+     - 71.9
+   * - comp_thin_gate_stress margin (mV)
+     - 62.9
+     - 216.2
+     - 90.1
+     - 129.1
+     - 159.1
+   * - comparator offset, nominal, extracted (mV)
+     - -0.34
+     - -0.22
+     - -0.44
+     - -0.40
+     - 0.14
+   * - idle_offset (0.1 mV max)
+     - 0.0006
+     - 0.0002
+     - 0.0003
+     - 0.0004
+     - 0.0004
+
+The channel itself has not been run at the crossings (listed in
+``signoff/pending``).
