@@ -88,36 +88,48 @@ CLK edge) opens ND and S_LIN and resets the sequencer when no edge comes for
 4. Characteristics
 ==================
 
-The characteristics below come from ``signoff run signoff/kakpulseclamp.toml``
-on commit 7a36aad (the CI run of 2026-12-23). All figures are from the
-schematic, with estimated wire loads. The comparator is not yet extracted and
-the real-number model is not built, so no figure is from a layout or the
-model. Corners are tt (27 C, 1.2 V, 3.3 V), ss_cold (0 C, 1.08 V, 2.97 V) and
-ff_hot (85 C, 1.32 V, 3.63 V). Mismatch figures are 40 fixed-seed samples at tt.
+The characteristics below come from the CI run of commit 9581eed
+(``.ci/run`` in a fresh clone, 2026-12-23). All blocks are simulated from
+their schematics with estimated wire loads, except the sampled comparator,
+which is extracted from its layout (capacitance only) in every bench that holds
+it. The real-number model is not built, so no figure is from the model. Corners
+are tt (27 C, 1.2 V, 3.3 V), ss_cold (0 C, 1.08 V, 2.97 V) and ff_hot (85 C,
+1.32 V, 3.63 V). Mismatch figures are 40 fixed-seed samples at tt.
 
 =================================== ============== ========================== =========
 Parameter                           Limit          tt / ss_cold / ff_hot      Unit
 =================================== ============== ========================== =========
-Residual WE - RE, 600 us after t0   5 max          0.042 / 0.050 / 0.199      mV
-Residual WE - RE, 700 us (stretch)  1 max (tt)     0.042                      mV
+Residual WE - RE, 600 us after t0   5 max          0.087 / 0.031 / 0.323      mV
+Residual WE - RE, 700 us (stretch)  1 max (tt)     0.088                      mV
+Kick, 1 us mean, period to 600 us                  0.13 / 0.09 / 0.38         mV
 Time from t0 to TRIP                               91.5 / 91.6 / 91.3         us
-Time from t0 to abs(V_C) < 10 mV                   101.9 / 88.0 / 109.0       us
-Latch offset sigma                  3 max          1.99                       mV
-Clamp OTA offset sigma              1.5 max        0.86                       mV
-Clamp transconductance G            2 to 6.8       3.40 / 4.02 / 2.50         mS
-Sampled clamp pole                  0 to 0.9       0.25 / 0.08 / 0.49
-Continuous clamp phase margin       60 min         80.2 / 77.7 / 85.4         deg
+Time from t0 to abs(V_C) < 10 mV                   104.2 / 87.9 / 115.2       us
+Time from t0 to 1 us mean < 1 mV                   190.0 / 160.0 / 190.0      us
+Latch offset sigma (extracted)      3 max          0.93                       mV
+Comparator systematic offset                       -0.32 / -0.38 / +0.14      mV
+Clamp OTA offset sigma              1.5 max        0.85                       mV
+Clamp transconductance G            2 to 6.8       3.24 / 2.90 / 3.49         mS
+Sampled clamp pole                  0 to 0.9       0.29 / 0.32 / 0.33
+Continuous clamp phase margin       60 min         81.5 / 85.1 / 77.6         deg
 IDAC DNL, worst of 40               0.5 max        0.109                      LSB
 IDAC INL, worst of 40               0.5 max        0.082                      LSB
 IDAC full scale, 0 to 2.2 V         598.5 to 661.5 641.3 / 638.4 / 644.2 min  uA
-Bias start-up from EN               20 max         3.96 / 3.54 / 4.26         us
-Power during recovery               300 max (tt)   338 (unmet)                uW
-Shutdown current at 85 C            5 max          0.30 / 0.19 / 0.62         uA
+Bias start-up from EN               20 max         4.02 / 3.58 / 4.37         us
+Missing-clock timer, VDD 1.08/1.32  10 to 30       18.4 / 27.3 / 11.0 min     us
+Power during recovery               300 max (tt)   249.4 / 184.8 / 373.1      uW
+Shutdown current at 85 C            5 max          0.38 / 0.24 / 0.74         uA
 =================================== ============== ========================== =========
 
 While S_LIN is open the clamp OTA output rests at a rail, so each closure
-gives WE - RE a short kick. In the period that ends 600 us after t0 the peak
-excursion is 44 mV at tt, while the period mean is 0.042 mV.
+gives WE - RE a kick of 10 to 20 ns. In the period that ends 600 us after t0
+the peak excursion is 44 mV at tt, while its 1 us mean stays within 0.13 mV.
+
+A clock that stops is caught by the missing-clock timer, which resets the
+sequencer to IDLE, where S_IDLE recovers the electrode passively. At tt a
+clock stopped low in the last slewing window takes 5.16 nC past balance and
+leaves 0.82 mV after 800 us; stopped low in CLAMP 1.63 nC and 0.04 mV; stopped
+high in SLEW nothing and 0.27 mV. With VDDH up 50 us before VDD, no hv switch
+gate rises above 0.36 V and 0.02 pC reaches WE.
 
 4.1 Mismatch at the three corners
 ---------------------------------
@@ -130,8 +142,8 @@ the CI run named in section 4. The IDAC linearity rows ran at tt only.
 =================================== ========== ======= ======= ======= ====
 Parameter                           Limit      tt      ss_cold ff_hot  Unit
 =================================== ========== ======= ======= ======= ====
-Latch offset sigma, extracted       3 max      TT_LATCH 0.873   1.380   mV
-Clamp OTA offset sigma, schematic   1.5 max    TT_OTA  0.842   0.860   mV
+Latch offset sigma, extracted       3 max      0.933   0.873   1.380   mV
+Clamp OTA offset sigma, schematic   1.5 max    0.849   0.842   0.860   mV
 =================================== ========== ======= ======= ======= ====
 
 5. Passive recharge

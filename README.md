@@ -29,55 +29,75 @@ figure is the residual electrode voltage 600 us after recovery starts.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/kakpulseclamp.toml` in a fresh clone of
-commit 7a36aad with an empty HOME (`.ci/run`, 2026-12-23). Every one is from the schematic: the
-comparator is not drawn yet, so no figure is from an extracted layout, and the real-number model is
-not built yet, so none is from the model. Samples are 40 fixed-seed mismatch draws at tt. Rows
-marked as the project's own are not in the specification.
+The figures below come from `.ci/run` on a fresh clone of commit 9581eed with an empty HOME
+(2026-12-23), that is `signoff run` on `signoff/kpc_comp.toml` and on
+`signoff/kakpulseclamp.toml`. Every block is simulated from its schematic except the sampled
+comparator, which is drawn and simulated extracted (capacitance only) wherever a bench holds it:
+the channel, latch_offset, comp_stress, idle, pulses, stopclk, powerup and shutdown benches. The
+real-number model is not built yet, so no figure is from the model. Samples are 40 fixed-seed
+mismatch draws at tt; the ss_cold and ff_hot sigmas are in the datasheet. Rows marked as the
+project's own are not in the specification. `kpc_comp` alone ends SIGNOFF PASS (DRC clean, LVS
+match, its offset row met, the layout fault caught); the channel ends SIGNOFF OPEN with every
+miss in `signoff/pending`.
 
 | row | limit | result | corners | status |
 |---|---|---|---|---|
-| residual_600us (channel.residual_600_mv) | at most 5 mV | 0.042 / 0.050 / 0.199 mV | tt / ss_cold / ff_hot | met |
-| residual_600us_tt | at most 5 mV | 0.042 mV | tt | met |
-| residual_700us_1mv (stretch) | at most 1 mV | 0.042 mV | tt | met, schematic comparator |
-| latch_offset_sigma | at most 3 mV | 1.99 mV (sigma of 40) | tt | met |
-| latch_offset_sigma_stretch (stretch) | at most 1.5 mV | 1.99 mV | tt | missed |
-| ota_offset_sigma | at most 1.5 mV | 0.86 mV (sigma of 40) | tt | met |
-| clamp_pole | 0 to 0.9 | 0.25 / 0.08 / 0.49 | tt / ss_cold / ff_hot | met |
-| loop_pm | at least 60 deg | 80.2 / 77.7 / 85.4 deg | tt / ss_cold / ff_hot | met |
+| residual_600us (channel.residual_600_mv) | at most 5 mV | 0.087 / 0.031 / 0.323 mV | tt / ss_cold / ff_hot | met, comparator extracted |
+| residual_600us_tt | at most 5 mV | 0.087 mV | tt | met |
+| residual_700us_1mv (stretch) | at most 1 mV | 0.088 mV | tt | met, comparator extracted |
+| latch_offset_sigma | at most 3 mV | 0.93 mV (sigma of 40) | tt | met, extracted |
+| latch_offset_sigma_stretch (stretch) | at most 1.5 mV | 0.93 mV | tt | met, extracted |
+| ota_offset_sigma | at most 1.5 mV | 0.85 mV (sigma of 40) | tt | met |
+| clamp_pole | 0 to 0.9 | 0.29 / 0.32 / 0.33 | tt / ss_cold / ff_hot | met |
+| loop_pm | at least 60 deg | 81.5 / 85.1 / 77.6 deg | tt / ss_cold / ff_hot | met |
 | idac_dnl | at most 0.5 LSB, every sample | 0.109 LSB (worst of 40) | tt | met |
 | idac_inl | at most 0.5 LSB, every sample | 0.082 LSB (worst of 40) | tt | met |
 | idac_fs_low / idac_fs_high | 598.5 to 661.5 uA over 0 to 2.2 V | 641.3 to 641.6 / 638.4 to 638.7 / 644.2 to 644.9 uA | tt / ss_cold / ff_hot | met |
-| bias_startup | at most 20 us | 3.96 / 3.54 / 4.26 us | tt / ss_cold / ff_hot | met |
-| power_recovery | at most 300 uW | 338 uW | tt | **unmet**, listed |
-| shutdown_current | at most 5 uA at 85 C | 0.30 / 0.19 / 0.62 uA | tt / ss_cold / ff_hot | met |
+| bias_startup | at most 20 us | 4.02 / 3.58 / 4.37 us | tt / ss_cold / ff_hot | met |
+| power_recovery | at most 300 uW | 249.4 uW | tt | met (attempt 2) |
+| shutdown_current | at most 5 uA at 85 C | 0.38 / 0.24 / 0.74 uA | tt / ss_cold / ff_hot | met |
 | seq_reset | 0 unknown outputs | 0 | logic | met |
 | model_agreement, seq_bench, flow rows | | not built | | listed |
-| pre_pulse_level (own) | within 0.1 mV | 0.000015 / -0.000005 / 0.0048 mV | tt / ss_cold / ff_hot | met |
-| clamp_gain (own) | 2 to 6.8 mS | 3.40 / 4.02 / 2.50 mS | tt / ss_cold / ff_hot | met |
-| comp_thin_gate_stress (own) | margin at least 0 | 181 / 129 / 184 mV | tt / ss_cold / ff_hot | met |
+| comp_trip_offset (own, kpc_comp alone) | within 1 mV | -0.32 / -0.38 / +0.14 mV | tt / ss_cold / ff_hot | met, extracted |
+| pre_pulse_level (own) | within 0.1 mV | -0.0000002 / -0.0000007 / 0.000057 mV | tt / ss_cold / ff_hot | met |
+| kick_600us (own) | at most 5 mV | 0.13 / 0.09 / 0.38 mV | tt / ss_cold / ff_hot | met |
+| idle_offset (own) | within 0.1 mV | 0.0003 / 0.0004 / 0.0004 mV | tt / ss_cold / ff_hot | met |
+| second_pulse_trip (own) | at most 10 us | 0 us (both pulses trip 21.5 us after t0) | tt | met |
+| stopped_clock_charge (own) | at most 10 nC | 5.16 / 1.63 / 0 nC | tt, CLK low in SLEW / low in CLAMP / high in SLEW | met |
+| stopped_clock_residual (own) | at most 5 mV | 0.82 / 0.04 / 0.27 mV | tt, the same three cases | met |
+| powerup_gate_drive (own) | at most 0.4 V | 0.33 / 0.36 / 0.29 V | tt / ss_cold / ff_hot at 0 C | met |
+| powerup_charge (own) | within 10 pC | 0.013 / 0.009 / 0.022 pC | tt / ss_cold / ff_hot at 0 C | met |
+| vdd_good_threshold (own) | at most 0.95 V | 0.606 to 0.788 V | 11 of 12 runs | **unmet**: one run stops, listed |
+| clear_margin (own) | at least 50 mV | 94 to 192 mV | 11 of 12 runs | **unmet**: one run stops, listed |
+| clamp_gain (own) | 2 to 6.8 mS | 3.24 / 2.90 / 3.49 mS | tt / ss_cold / ff_hot | met |
+| comp_thin_gate_stress (own) | margin at least 0 | 188 / 131 / 186 mV | tt / ss_cold / ff_hot | met, extracted |
 | phase_nonoverlap (own) | at least 20 ns | 61 / 91 / 36 ns | tt / ss_cold / ff_hot | met |
-| missing_clock_timer (own) | 10 to 30 us | 17.3 / 22.7 / 11.4 us | tt / ss_cold / ff_hot | met |
-| seq_reset_safe (own) | 0 failures | 0 | logic | met |
+| missing_clock_timer (own) | 10 to 30 us, VDD 1.08 and 1.32 V | 18.4 to 18.7 / 27.3 to 27.4 / 11.0 to 11.2 us | tt / ss_cold / ff_hot | met |
+| seq_reset_safe, seq_two_pulse (own) | 0 failures | 0 / 0 | logic | met |
 
-The channel bench also prints the figures below at tt. t0 is the end of the gap, and t10 is taken on
-the double-layer voltage. The peak is the largest excursion of WE - RE from its pre-pulse value in
-the period that ends 600 us after t0. It comes from the short kick at every S_LIN closure, while the
-mean over that period is the residual above.
+The channel bench also prints the figures below. t0 is the end of the gap, and t10 is taken on the
+double-layer voltage. The peak is the largest excursion of WE - RE from its pre-pulse value in the
+period that ends 600 us after t0, from the short kick at every S_LIN closure; its 1 us moving mean
+is the kick row above, and the quiet time is when that mean stays within 1 mV. Recovery power is
+judged at tt only; it reads 184.8 uW at ss_cold and 373.1 uW at ff_hot.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | t_trip_us (t0 to TRIP) | 91.5 | 91.6 | 91.3 |
-| t10_us (V_C within 10 mV) | 101.9 | 88.0 | 109.0 |
-| peak_600_mv | 44.3 | 34.5 | 53.5 |
+| t10_us (V_C within 10 mV) | 104.2 | 87.9 | 115.2 |
+| peak_600_mv | 44.0 | 34.0 | 53.4 |
+| quiet_1mv_us | 190.0 | 160.0 | 190.0 |
 
-One channel transient (1265 us, tt, one ngspice thread) took 30 minutes of wall time in that run,
-with the three corners running together on 8 cores. The target is 12 minutes, so the figure stands
-in `signoff/pending`.
+That CI run took 33.1 minutes of wall time on this machine's 8 cores and 147 CPU minutes (user
+plus system time of `time bash .ci/run`), against the aim of 30 minutes and 120 CPU minutes, so a
+2-core machine needs well over an hour. One channel transient (1265 us) took about 25 CPU minutes at tt on one
+thread against the 12-minute target. Both stand in `signoff/pending`, and `make channel`, which
+runs the same bench, takes as long; it was not timed separately in a fresh clone.
 
 ![Differential electrode voltage at tt](doc/channel_tt.png)
 
-The plot was drawn by `scripts/plot_channel.tcl` from the tt channel run of that CI run (schematic), and `make channel` draws it again.
+The plot was drawn by `scripts/plot_channel.tcl` from the tt channel record of that CI run
+(schematic blocks, comparator extracted); `make channel` draws its own under `build/`.
 
 ## 3. Use
 
