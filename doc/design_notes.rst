@@ -377,10 +377,79 @@ another event rather than removing it, so none of them is a fix.
      - completes, 19 CPU minutes
      -
 
-The stall was not isolated in these trials, and it stays open in
-``signoff/pending`` with the run time. The benches in CI are the ones that
-complete at the reference settings (method gear, reltol 1e-4), and every
+The trials above did not isolate the stall. The benches in CI are the ones
+that complete at the reference settings (method gear, reltol 1e-4), and every
 figure in the README comes from such a completed run.
+
+3.1 Cause of the stall
+----------------------
+
+A later search traced the stall to the Newton iteration, not to a node of the
+design. It used the short sequence (NSTIM 10, NGAP 5, NREC 20) at tt. At the
+reference settings this run stops at 330 us after 6.5 CPU minutes. With
+reltol 1e-3 and trtol 7 it stops at 231.57 us after 2.3 minutes, and that is
+the case used below.
+
+- **The solution turns to nan.** With ``set ngdebug``, ngspice reports
+  ``non-convergence, node vcm is nan``. vcm is simply the first node that is
+  not held by a source, which is why the earlier runs named it. The stop
+  message says ``cause unrecorded``, which is what ngspice prints for a nan.
+- **How the failing step was traced.** The kit's Verilog-A source of PSP103
+  and r3_cmc was compiled with OpenVAF into a folder outside the project. The
+  copy was changed only by added prints: one for a nan current or charge, and
+  one for any terminal voltage past 20 V (later 4 V), with the time. The runs
+  loaded this copy in place of the kit's compiled model. The copy is not part
+  of the project, and no figure of the project comes from it.
+- **What the prints show.** The first large step of the failing attempt is
+  at 211.585 us, in the drive window, while the ND level shifter flips.
+  - In the first iteration, OUT of XLSND (the ND gate) is solved at 26 V, so
+    ND pulls WE to -146 V.
+  - The iterates then swing by tens of volts for seven iterations, and
+    reach -3,170 V, 14,400 V and 10^7 V in the next three.
+  - At 10^7 V the JUNCAP junction current of several devices evaluates to
+    nan.
+- **Why no retry recovers.** The kit's compiled PSP103 has no voltage
+  limiting (no ``$limit``). ngspice evaluates an OSDI device at the last
+  iterate rather than at a predicted point. After a failed step it cuts the
+  step by 8 and starts again from that iterate, which is now nan. This was
+  read in ngspice's public source of the OSDI load, the transient loop and
+  the Newton loop. So every retry fails, down to a step of 6e-19 s. Without
+  the nan, the retries recover: smaller swings (20 to 50 V) occur at each
+  CLK edges of the same run, and each one ends with a cut step and a
+  converged retry.
+- **Where the swings start.** A census of iterates past 4 V over the first
+  100 us (STIM and GAP) found them only in kpc_clkgen.
+  - Most are in the XOR edge detector of the missing-clock timer (XGEP), its
+    inverter XGEB and XMPC. The next are the drive-window gates (XGND, XGLN,
+    XGDW) and the clock input gates XIN1 and XIN2.
+  - In recovery, the level-shifter flips and the off IDAC cells join them.
+  - These are the places where a large step meets a gate in its
+    high-gain region: the clock edge into the XOR, and the slow RC tap ramp
+    into XBD5 ahead of the drive window. A regenerative level shifter then
+    flips inside the same attempted step.
+- **Cost.** The same swings cost run time. Over the first 100 us at the
+  reference settings, 1,859 of 8,595 attempted time points were rejected, and
+  Newton took 3.5 iterations per accepted point. ``set xtrtol=7`` cut the
+  accepted points from 6,736 to 3,736, but the run time only from 63 to 48
+  CPU seconds, because the iterations per point rose to 4.6.
+- **Settings that did not help.** ``itl4`` would cap the iterations of an
+  attempt before the swing grows, but ngspice 45 ignores it here: a diode
+  test with ``itl4=1`` ran the same 2,249 iterations as with 10.
+  ``nodedamping`` acts only in the operating point.
+
+The stall is therefore a property of the kit's PSP103 model as compiled for
+ngspice together with ngspice's OSDI retry. No bench setting removes it. A
+design change can only make it rarer, by keeping large steps away from
+high-gain and regenerative gates. The first candidates are these:
+
+- an edge detector for the missing-clock timer that is not a static XOR on
+  a sharp and a delayed clock;
+- delay taps that reach their buffers with a fast edge rather than an RC
+  ramp.
+
+Both change kpc_clkgen, so every channel-type run must be repeated at every
+corner after them. Neither change is made in this release. The item stays in
+``signoff/pending``, where its reason starts with ``tool:``.
 
 4. Crossings
 ============

@@ -230,9 +230,11 @@ gives each failing case, the fix and the run or row that covers it now.
      - Channel runs stopped with "timestep too small" at other solver
        settings and with other phase lengths.
      - serious
-     - Not fixed in this release. The trials are recorded in the design
-       notes.
-     - Listed in signoff/pending.
+     - Not fixed in this release. The trials and the traced cause are in
+       the design notes, section 3: a Newton iterate of the kit's PSP103,
+       which has no voltage limiting, swings to a nan at a level-shifter
+       flip or the timer's XOR edge detector, and ngspice retries from it.
+     - Listed in signoff/pending under a reason that starts with tool:.
    * - L11
      - Latch offset sigma 3.11 mV at ff_hot.
      - serious

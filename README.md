@@ -93,6 +93,10 @@ plus system time of `time bash .ci/run`), against the aim of 30 minutes and 120 
 2-core machine needs well over an hour. One channel transient (1265 us) took about 25 CPU minutes at tt on one
 thread against the 12-minute target. Both stand in `signoff/pending`, and `make channel`, which
 runs the same bench, takes as long; it was not timed separately in a fresh clone.
+Channel runs with other phase lengths or solver settings can stop with "timestep too small".
+The design notes (section 3.1) trace this to a Newton iterate of the kit's PSP103 model, which
+has no voltage limiting. At a level-shifter flip or at the timer's edge detector the iterate
+swings to a nan, and ngspice retries from that nan. The benches in CI are runs that complete.
 
 ![Differential electrode voltage at tt](doc/channel_tt.png)
 
