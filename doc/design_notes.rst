@@ -415,21 +415,23 @@ the case used below.
   read in ngspice's public source of the OSDI load, the transient loop and
   the Newton loop. So every retry fails, down to a step of 6e-19 s. Without
   the nan, the retries recover: smaller swings (20 to 50 V) occur at each
-  CLK edges of the same run, and each one ends with a cut step and a
+  CLK edge of the same run, and each one ends with a cut step and a
   converged retry.
 - **Where the swings start.** A census of iterates past 4 V over the first
   100 us (STIM and GAP) found them only in kpc_clkgen.
   - Most are in the XOR edge detector of the missing-clock timer (XGEP), its
     inverter XGEB and XMPC. The next are the drive-window gates (XGND, XGLN,
     XGDW) and the clock input gates XIN1 and XIN2.
-  - In recovery, the level-shifter flips and the off IDAC cells join them.
+  - Over the whole run up to the stop, the level-shifter outputs and the
+    IDAC cells also appear.
   - These are the places where a large step meets a gate in its
     high-gain region: the clock edge into the XOR, and the slow RC tap ramp
     into XBD5 ahead of the drive window. A regenerative level shifter then
     flips inside the same attempted step.
 - **Cost.** The same swings cost run time. Over the first 100 us at the
   reference settings, 1,859 of 8,595 attempted time points were rejected, and
-  Newton took 3.5 iterations per accepted point. ``set xtrtol=7`` cut the
+  Newton took 3.5 iterations per accepted point, counting the iterations of
+  the rejected attempts. ``set xtrtol=7`` cut the
   accepted points from 6,736 to 3,736, but the run time only from 63 to 48
   CPU seconds, because the iterations per point rose to 4.6.
 - **Settings that did not help.** ``itl4`` would cap the iterations of an
@@ -438,7 +440,8 @@ the case used below.
   ``nodedamping`` acts only in the operating point.
 
 The stall is therefore a property of the kit's PSP103 model as compiled for
-ngspice together with ngspice's OSDI retry. No bench setting removes it. A
+ngspice together with ngspice's OSDI retry. None of the settings tried
+removes it. A
 design change can only make it rarer, by keeping large steps away from
 high-gain and regenerative gates. The first candidates are these:
 

@@ -90,7 +90,9 @@ judged at tt only; it reads 184.8 uW at ss_cold and 373.1 uW at ff_hot.
 
 That CI run took 33.1 minutes of wall time on this machine's 8 cores and 147 CPU minutes (user
 plus system time of `time bash .ci/run`), against the aim of 30 minutes and 120 CPU minutes, so a
-2-core machine needs well over an hour. One channel transient (1265 us) took about 25 CPU minutes at tt on one
+2-core machine needs well over an hour. A later `.ci/run` on a fresh clone of commit 906d868, which
+changed only documents, took 32.7 minutes of wall time and 141.9 CPU minutes, still over both aims.
+One channel transient (1265 us) took about 25 CPU minutes at tt on one
 thread against the 12-minute target. Both stand in `signoff/pending`, and `make channel`, which
 runs the same bench, takes as long; it was not timed separately in a fresh clone.
 Channel runs with other phase lengths or solver settings can stop with "timestep too small".
