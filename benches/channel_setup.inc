@@ -27,9 +27,9 @@ RREF iref 0 10Meg
 * logic inputs
 * ---------------------------------------------------------------------------
 * CLK: 100 kHz, high for the first 1 us of each period, first rise at 10 us.
-* After nclk periods it stops low, or high when clk_stop_high is 1.
-VCK  ck0 0 pulse({vdd * clk_stop_high} {vdd * (1 - clk_stop_high)}
-+ {10u + 1u * clk_stop_high} 5n 5n {1u + 8u * clk_stop_high} 10u {nclk})
+* After nclk periods it stops low, or high when clk_stop_high is 1. Every edge
+* is a PWL corner, so ngspice keeps a breakpoint at both ends of it.
+.include clock_pwl.inc
 XCK1 ck1 ck0 vdd 0 sg13g2_inv_1
 XCK2 clk ck1 vdd 0 sg13g2_inv_2
 * START high for 10 us from start1 and from start2; 45 us spans the CLK

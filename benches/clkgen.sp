@@ -43,6 +43,14 @@ CLA latch 0 30f
 CST strobe 0 10f
 CLO clklost 0 10f
 
+* the same generator in CLAMP (HOLDEN high, CMPEN low): S_H against S_LIN
+XBCC clampc slew0 vdd 0 sg13g2_buf_1
+XBSC slewc clamp0 vdd 0 sg13g2_buf_1
+XBEC cmpenc clamp0 vdd 0 sg13g2_buf_1
+XD vdd 0 en ck slewc clampc cmpenc holden phiscc phishc rsttc s2c latchc strobec ndonc linonc clklostc kpc_clkgen
+XL6 vddh vdd 0 phishc clrh phishc_h phishc_hb kpc_ls
+XL7 vddh vdd 0 linonc clrh linc_h linc_hb kpc_ls
+
 * ---------------------------------------------------------------------------
 * run and figures
 * ---------------------------------------------------------------------------
@@ -56,25 +64,31 @@ meas tran t_strobe trig v(ck) val=$&half fall=2 targ v(strobe) val=$&half rise=2
 meas tran t_drive  trig v(ck) val=$&half fall=2 targ v(ndon) val=$&half rise=2
 meas tran t_ndoff  trig v(ck) val=$&half rise=3 targ v(ndon) val=$&half fall=2
 meas tran t_phon   trig v(ck) val=$&half rise=3 targ v(phisc) val=$&half rise=3
+meas tran t_phsh   trig v(ck) val=$&half fall=2 targ v(phishc) val=$&half fall=2
+meas tran t_lin    trig v(ck) val=$&half fall=2 targ v(linonc) val=$&half rise=2
+meas tran t_linoff trig v(ck) val=$&half rise=3 targ v(linonc) val=$&half fall=2
+meas tran t_shon   trig v(ck) val=$&half rise=3 targ v(phishc) val=$&half rise=3
 meas tran t_last   when v(ck)={vdd/2} fall=3
 meas tran t_lost   when v(clklost)=$&half rise=1 td=$&t_last
-* timer recharge level and inverter threshold
+* timer recharge levels (TA at the end of a high phase, TB at the end of a low
+* phase) and the NAND threshold on TA once the clock has stopped low
 meas tran t_rise   when v(ck)={vdd/2} rise=3
-meas tran v_rise   max v(xc.tmr) from=$&t_rise to={$&t_rise + 0.5u}
-meas tran v_fall   max v(xc.tmr) from=$&t_last to={$&t_last + 0.5u}
-meas tran v_trip   find v(xc.tmr) when v(xc.lostb)=$&half rise=1 td=$&t_last
+meas tran v_rise   find v(xc.tmra) at=$&t_last
+meas tran v_fall   find v(xc.tmrb) at=$&t_rise
+meas tran v_trip   find v(xc.tmra) when v(xc.lost)=$&half rise=1 td=$&t_last
 let phis_ns = t_phis*1e9
 let s2_ns = t_s2*1e9
 let latch_ns = t_latch*1e9
 let strobe_ns = t_strobe*1e9
 let drive_ns = t_drive*1e9
-let nonoverlap_ns = min(t_s2 - t_phis, t_phon - t_ndoff)*1e9
+let lin_ns = t_lin*1e9
+let nonoverlap_ns = min(min(t_s2 - t_phis, t_phon - t_ndoff), min(t_lin - t_phsh, t_shon - t_linoff))*1e9
 let lost_us = (t_lost - t_last)*1e6
 let vdd_final = v(vdd)[length(v(vdd))-1]
 let recharge_rise_pct = 100*v_rise/vdd_final
 let recharge_fall_pct = 100*v_fall/vdd_final
 let trip_pct = 100*v_trip/vdd_final
-print phis_ns s2_ns latch_ns strobe_ns drive_ns nonoverlap_ns lost_us
+print phis_ns s2_ns latch_ns strobe_ns drive_ns lin_ns nonoverlap_ns lost_us
 print recharge_rise_pct recharge_fall_pct trip_pct
 .endc
 .end

@@ -50,10 +50,11 @@ RCTRA atr    are    10meg
 * ---------------------------------------------------------------------------
 * S_H is closed from 25 ns after the period starts to 1 us, and from the start
 * of the first period so that the operating point holds V_H at WE. S_LIN is
-* closed from 1.5 us to 20 ns before the next period.
+* closed from 1.12 us (tap 2 of kpc_clkgen, as in CLAMP) to 20 ns before the
+* next period.
 VSHP  shp    0      pulse({vdd} 0 1u   5n 5n 9.015u 10u)
 RSHP  shp    shin   1k
-VLNP  lnp    0      pulse(0 {vdd} 1.5u 5n 5n 8.475u 10u)
+VLNP  lnp    0      pulse(0 {vdd} 1.12u 5n 5n 8.855u 10u)
 RLNP  lnp    lnin   1k
 XLSHB vddh vdd 0 shin clrh bsh   bshb   kpc_ls
 XLLNB vddh vdd 0 lnin clrh bslin bslinb kpc_ls

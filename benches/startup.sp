@@ -49,7 +49,10 @@ COC  outc 0 1p
 * run and figures
 * ---------------------------------------------------------------------------
 .control
-tran 20n 100u 0 200n
+* The 20 ns maximum step keeps the slow VDD ramp from carrying the flip-test
+* shifter through its regenerative flip in one step; with 200 ns the run at
+* tt, 0 C and VDDH 2.97 V stopped there (the design notes, section 3.4).
+tran 20n 100u 0 20n
 let ia = -vma#branch
 let ib = -vmb#branch
 meas tran ia_end avg ia from=90u to=100u

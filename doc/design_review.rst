@@ -178,9 +178,10 @@ gives each failing case, the fix and the run or row that covers it now.
      - The missing-clock timer fired at 9.2 us at ff with VDD 1.08 V, inside
        the 9 us low phase.
      - serious
-     - Time set by an rhigh resistor and a 6 pF cap_cmim. It is centred at
-       18.5 us at tt, because the kit's R C spread (2.5 to 1 over the
-       corners) puts ff_hot under 10 us when tt is 15 us.
+     - Time set by rhigh resistors and cap_cmim capacitors: two timers of
+       about 3 pF, one charged in each CLK phase. It is centred at 18.7 us
+       at tt, because the kit's R C spread (2.5 to 1 over the corners) puts
+       ff_hot under 10 us when tt is 15 us.
      - Project row missing_clock_timer at every corner with VDD at 1.08 V and
        1.32 V.
    * - L3
@@ -209,8 +210,12 @@ gives each failing case, the fix and the run or row that covers it now.
    * - L7
      - A channel transient takes 25 to 55 minutes on one thread against 12.
      - serious
-     - Not fixed in this release. See L10.
-     - Listed in signoff/pending with the measured times.
+     - Partly fixed. kpc_clkgen switches its taps and timer only where they
+       are used, and the benches' clock keeps its breakpoints (design notes,
+       sections 3.2 and 3.3): a channel run takes about 20 minutes at each
+       corner, against the 12-minute target.
+     - Listed in signoff/pending with the measured times and three attempts;
+       CI time in the README with its run.
    * - L8
      - Ten slips planted in a copy of settle.tcl passed its tests, and a nan
        output stopped the suite.
@@ -230,11 +235,17 @@ gives each failing case, the fix and the run or row that covers it now.
      - Channel runs stopped with "timestep too small" at other solver
        settings and with other phase lengths.
      - serious
-     - Not fixed in this release. The trials and the traced cause are in
-       the design notes, section 3: a Newton iterate of the kit's PSP103,
-       which has no voltage limiting, swings to a nan at a level-shifter
-       flip or the timer's XOR edge detector, and ngspice retries from it.
-     - Listed in signoff/pending under a reason that starts with tool:.
+     - Partly fixed. The stops at CLK edges came from the bench's PULSE
+       clock, whose end-of-rise breakpoint ngspice lost at some periods, so
+       one step spanned the edge and a Newton iterate of the kit's PSP103
+       (no voltage limiting) reached nan (design notes, sections 3.1 and
+       3.2). The benches take CLK from an explicit PWL source. At the
+       reference settings the short sequence, every channel-type bench and
+       the past-compliance case complete; at reltol 1e-3 the channel still
+       stops where ND's drive window opens (section 3.4).
+     - The table of the design notes, section 3.4; ``make compliance``;
+       the open part listed in signoff/pending under a reason that starts
+       with tool:.
    * - L11
      - Latch offset sigma 3.11 mV at ff_hot.
      - serious
