@@ -10,7 +10,7 @@ RTL       := rtl/kpc_seq.sv rtl/kpc_seq_cosim.sv
 CORNER    ?= tt
 JOBS      ?= 2
 
-.PHONY: all cosim gds layout-png test test-settle test-mutants seq-reset channel compliance crossings mismatch signoff check clean
+.PHONY: all cosim gds layout-png test test-settle test-mutants test-clock seq-reset channel compliance crossings crossings-channel mismatch signoff check clean
 
 all: cosim gds
 
@@ -48,10 +48,14 @@ layout-png: $(GDS)
 # ---------------------------------------------------------------------------
 # tests
 # ---------------------------------------------------------------------------
-test: test-settle test-mutants seq-reset
+test: test-settle test-mutants seq-reset test-clock
 	grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/reset.log
 	grep -q '^reset_failures = 0$$' $(BUILD)/rtl/reset.log
 	grep -q '^pulse_failures = 0$$' $(BUILD)/rtl/reset.log
+
+# the committed CLK source must be what its generator writes
+test-clock:
+	tclsh scripts/clock_pwl.tcl | cmp - benches/clock_pwl.inc
 
 test-settle:
 	tclsh tests/test_settle.tcl
@@ -98,16 +102,25 @@ crossings: $(COSIM) $(GDS)
 	    --corner ss_cold_rbcs,ff_hot_rwcs --out $(BUILD)/crossings/passives \
 	    | tee $(BUILD)/crossings_passives.log
 
+# The channel at the two crossings where its clamp is slowest (ss, 85 C,
+# supplies low: highest sampled pole) and fastest (ff, 0 C, supplies high:
+# least phase margin). Two runs of about 20 minutes each, at once.
+crossings-channel: $(COSIM) $(GDS)
+	-signoff sim benches/crossings.toml channel --corner ss_cold --at temp=85 \
+	    --out $(BUILD)/crossings/channel_ss_hot > $(BUILD)/crossings_channel_ss_hot.log 2>&1 & \
+	signoff sim benches/crossings.toml channel --corner ff_hot --at temp=0 \
+	    --out $(BUILD)/crossings/channel_ff_cold > $(BUILD)/crossings_channel_ff_cold.log 2>&1; \
+	wait; cat $(BUILD)/crossings_channel_ss_hot.log $(BUILD)/crossings_channel_ff_cold.log
+
 # One case past the 2.2 V compliance: full-scale code for 150 us.
 compliance: $(COSIM) $(GDS)
 	-signoff sim $(CONFIG) channel --corner tt --at code=63 --at nstim=15 \
 	    --out $(BUILD)/compliance | tee $(BUILD)/compliance.log
 
-# The 40-sample offset rows at the slow and fast corners; CI runs them at tt.
-# idac_lin is not run here: its deck never uses {vdd}, so signoff refuses it
-# at named corners.
+# The 40-sample offset and IDAC linearity rows at the slow and fast corners;
+# CI runs them at tt.
 mismatch: $(COSIM) $(GDS)
-	-signoff sim $(CONFIG) latch_offset ota_offset -j $(JOBS) --corner ss_cold,ff_hot \
+	-signoff sim $(CONFIG) latch_offset ota_offset idac_lin -j $(JOBS) --corner ss_cold,ff_hot \
 	    --out $(BUILD)/mismatch | tee $(BUILD)/mismatch.log
 
 signoff: $(COSIM) $(GDS)

@@ -24,8 +24,11 @@ XBCL clamp clamp0 vdd 0 sg13g2_buf_1
 XBCE cmpen slew0 vdd 0 sg13g2_buf_1
 XBHE holden slew0 vdd 0 sg13g2_buf_1
 
-* CLK: three periods, then held low
-VCK  ck0 0 pulse(0 {vdd} 2u 5n 5n 1u 10u 3)
+* CLK: three periods, then held low; every corner listed, so ngspice keeps a
+* breakpoint at both ends of each edge
+VCK  ck0 0 pwl(0 0 2u 0 2.005u {vdd} 3.005u {vdd} 3.01u 0
++ 12u 0 12.005u {vdd} 13.005u {vdd} 13.01u 0
++ 22u 0 22.005u {vdd} 23.005u {vdd} 23.01u 0)
 XCK1 ck1 ck0 vdd 0 sg13g2_inv_1
 XCK2 ck  ck1 vdd 0 sg13g2_inv_2
 
@@ -51,11 +54,17 @@ XD vdd 0 en ck slewc clampc cmpenc holden phiscc phishc rsttc s2c latchc strobec
 XL6 vddh vdd 0 phishc clrh phishc_h phishc_hb kpc_ls
 XL7 vddh vdd 0 linonc clrh linc_h linc_hb kpc_ls
 
+* The operating point failed at ss with bcs passives and VDD 1.32 V; a 1 Tohm
+* shunt on every node, as in the channel benches, lets it solve. The 10 ns
+* maximum step keeps a step from spanning a clock edge and the flips that
+* follow it (the design notes, section 3.4).
+.option rshunt=1e12
+
 * ---------------------------------------------------------------------------
 * run and figures
 * ---------------------------------------------------------------------------
 .control
-tran 10n 60u 0 100n
+tran 10n 60u 0 10n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran t_phis   trig v(ck) val=$&half fall=2 targ v(phisc) val=$&half fall=2
 meas tran t_s2     trig v(ck) val=$&half fall=2 targ v(s2) val=$&half rise=2

@@ -12,41 +12,27 @@ IREF     iref      vss       10u
 RREF     iref      vss       10meg
 
 * ---------------------------------------------------------------------------
-* Level-shifted controls, one driver per cell
+* Level-shifted controls, one kpc_ls per cell as in the channel
 * ---------------------------------------------------------------------------
-VENH     enh_drive   0       {vddh}
-VENHB    enhb_drive  0       0
-RENH     enh_drive   enh     1k
-RENHB    enhb_drive  enhb    1k
-
-VON0     on0_drive   0       0
-VON1     on1_drive   0       0
-VON2     on2_drive   0       0
-VON3     on3_drive   0       0
-VON4     on4_drive   0       0
-VON5     on5_drive   0       0
-VON6     on6_drive   0       0
-VONB0    onb0_drive  0       {vddh}
-VONB1    onb1_drive  0       {vddh}
-VONB2    onb2_drive  0       {vddh}
-VONB3    onb3_drive  0       {vddh}
-VONB4    onb4_drive  0       {vddh}
-VONB5    onb5_drive  0       {vddh}
-VONB6    onb6_drive  0       {vddh}
-RON0     on0_drive   on0     1k
-RON1     on1_drive   on1     1k
-RON2     on2_drive   on2     1k
-RON3     on3_drive   on3     1k
-RON4     on4_drive   on4     1k
-RON5     on5_drive   on5     1k
-RON6     on6_drive   on6     1k
-RONB0    onb0_drive  onb0    1k
-RONB1    onb1_drive  onb1    1k
-RONB2    onb2_drive  onb2    1k
-RONB3    onb3_drive  onb3    1k
-RONB4    onb4_drive  onb4    1k
-RONB5    onb5_drive  onb5    1k
-RONB6    onb6_drive  onb6    1k
+* The 1.2 V inputs are stepped by the .control loop; VDD is steady, so the
+* shifters' clear is held off.
+VVDD     vdd       0         {vdd}
+VEN      en_in     0         {vdd}
+XLSEN vddh vdd vss en_in vss enh enhb kpc_ls
+VON0     in0       0         0
+VON1     in1       0         0
+VON2     in2       0         0
+VON3     in3       0         0
+VON4     in4       0         0
+VON5     in5       0         0
+VON6     in6       0         0
+XLS0 vddh vdd vss in0 vss on0 onb0 kpc_ls
+XLS1 vddh vdd vss in1 vss on1 onb1 kpc_ls
+XLS2 vddh vdd vss in2 vss on2 onb2 kpc_ls
+XLS3 vddh vdd vss in3 vss on3 onb3 kpc_ls
+XLS4 vddh vdd vss in4 vss on4 onb4 kpc_ls
+XLS5 vddh vdd vss in5 vss on5 onb5 kpc_ls
+XLS6 vddh vdd vss in6 vss on6 onb6 kpc_ls
 
 * ---------------------------------------------------------------------------
 * Device under test
@@ -64,7 +50,7 @@ CWE      iout      vss       1p
 .save i(vhold)
 
 .control
-let high = @vvddh[dc]
+let high = @vvdd[dc]
 let current = vector(64)
 let done = 0
 
@@ -80,9 +66,7 @@ while code lt 64
       let level = (cell - 4) lt thermometer
     end
     let on_level = high * level
-    let off_level = high * (1 - level)
     alter von$&cell dc = on_level
-    alter vonb$&cell dc = off_level
     let cell = cell + 1
   end
   op

@@ -20,7 +20,10 @@
 * ---------------------------------------------------------------------------
 .control
 save we re tw tr xdut.hold_en trip
-tran 50n 620u 0 500n
+* The run ends 40 us after the second recovery starts: the second trip is
+* expected 21.5 us after it, and a trip later than 10 us beyond the first's
+* misses the row anyway.
+tran 50n 450u 0 500n
 meas tran t0_1 when v(xdut.hold_en)=0.6 rise=1
 meas tran t0_2 when v(xdut.hold_en)=0.6 rise=2
 meas tran trip_1 when v(trip)=0.6 rise=1

@@ -22,6 +22,14 @@ Entries name the block and the run that showed the failure.
      - In a ``.control`` ``let``, ``<`` is taken as input redirection, so the
        thermometer cells never turned on.
      - Every comparison in the bench uses ``lt`` and ``gt``.
+   * - signoff refused the idac_lin bench at named corners, so its
+       40-sample rows ran at tt only.
+     - The bench drove the cells' switch gates from ideal 3.3 V sources and
+       never used VDD.
+     - The bench drives them through kpc_ls from 1.2 V inputs, as the
+       channel does. The mismatch draws change with the added devices: the
+       worst DNL of 40 samples is 0.080, 0.083 and 0.072 LSB at tt, ss_cold
+       and ff_hot, and the worst INL 0.069, 0.071 and 0.063 LSB.
    * - ngspice refused ``sum`` and a two-argument ``min`` in the bench.
      - Neither is a vector function of ngspice's control language.
      - Replaced by ``mean`` times ``length`` and by ``if`` chains.
@@ -538,9 +546,15 @@ Measured on the short sequence at tt with the reference settings: the first
 attempted time points against 6,736 and 12,540 Newton iterations against
 23,674; a STIM period now takes 233 points and a CLAMP period about 960. The
 whole short sequence took 368 CPU s against 490 s. The channel bench ran
-in about 20 minutes at each corner (seven runs at once on the 8 cores,
-2026-12-23, working tree of this release), against 25 minutes at tt and 31
-at ss_cold before. The longer S_LIN window moves the channel's figures at
+in about 20 minutes at each corner with seven runs at once on the 8 cores
+(2026-12-23, working tree of this release). In CI, where it shares the cores
+with the other benches, its three runs took 83 CPU minutes (CI run of commit
+928cc1f) against 92 (CI run of commit 906d868), and CI as a whole did not get
+shorter: 30.6 minutes and 147.1 CPU minutes against 32.7 and 141.9. The
+startup bench's smaller step (section 3.4) added about 3 CPU minutes, and
+the rest of the difference was not traced. The same channel run took 20
+minutes among seven runs and 27.5 minutes inside CI, so its time depends on
+what shares the cores as much as on the circuit. The longer S_LIN window moves the channel's figures at
 tt as follows: t10 from 104.2 to 101.3 us, the peak from 44.0 to 40.2 mV,
 quiet_1mv from 190 to 180 us and the recovery power from 249.4 to 248.7 uW;
 the residual (0.086 mV) and t_trip (91.5 us) are unchanged. The loop bench
@@ -569,6 +583,13 @@ Each case below was run once on the netlist of this release, on one thread.
    * - Past compliance: ``make compliance``, code 63 for 150 us at tt
      - completes; residual 0.0858 mV at 600 us, TRIP 161.5 us after t0
      - stopped at 270 us, a CLK edge in STIM
+   * - Clkgen bench at tt, VDD 1.32 V, with the CLAMP copy of section 3.3
+       added
+     - completes with an explicit PWL clock, a 1 Tohm shunt and a 10 ns
+       maximum step; with the PULSE clock it had stopped at ff, 0 C and
+       VDD 1.08 V, and with the PWL clock and the shunt at a 100 ns maximum
+       step at tt and VDD 1.32 V
+     - completed with one instance
    * - Startup at tt, 0 C and VDDH 2.97 V
      - completes with a 20 ns maximum step: VDD good at 0.721 V, flip
        margin 108.7 mV; the other 11 combinations give the figures they
@@ -580,7 +601,11 @@ The stops at reltol 1e-3 fall where a slow RC ramp (tap 5) carries the drive
 window gates and the ND level shifter through their flips in one step, the
 event of section 3.1. The same run with the instrumented model passed that
 point, so the event sits at the edge of what the kit's compiled model and
-ngspice's retry get through, and no further cause was isolated. The benches
+ngspice's retry get through. A trial copy with an ideal 200 kohm resistor in
+series with ND's gate, which slows ND's turn-on to tens of nanoseconds, ran
+through the first five windows and stopped at the sixth (601.59 us), so a
+slower ND edge makes the stop rarer but does not remove it; the trial is not
+part of the design. No further cause was isolated. The benches
 keep the reference settings (gear, reltol 1e-4), at which every channel-type
 bench of CI and the past-compliance case complete.
 
@@ -649,17 +674,17 @@ figures nearest their limits.
      - 0.763 / 126
      - 0.635 / 164
    * - missing_clock_timer (10 to 30 us)
-     - 22.3
-     - 13.2 to 13.4
-     - 18.4
-     - 13.4 to 13.5
-     - 22.4 to 22.8
+     - 22.7
+     - 13.3
+     - 18.7
+     - 13.8 (1.32 V: stopped)
+     - 22.6 to 22.7
    * - phase_nonoverlap (20 ns min)
-     - 74.3
-     - 43.9
-     - 61.3
-     - 44.7
-     - 71.9
+     - 75.1
+     - 45.4
+     - 62.0
+     - 46.3
+     - 74.9
    * - comp_thin_gate_stress margin (mV)
      - 62.9
      - 216.2
@@ -679,5 +704,78 @@ figures nearest their limits.
      - 0.0004
      - 0.0004
 
-The channel itself has not been run at the crossings (listed in
-``signoff/pending``).
+The clkgen rows above come from the reworked kpc_clkgen and its bench
+(PWL clock, 1 Tohm shunt, 10 ns maximum step), run on the working tree of
+commit 928cc1f on 2026-12-23; the other rows are from the run named above.
+At ss with bcs passives and VDD 1.32 V the clkgen bench stops with "timestep
+too small" 42 ns after the second rising edge of CLK, where the sampling
+switches' level shifters flip; before the shunt its operating point failed
+there. The case is listed in ``signoff/pending``. The same bench completes
+at every corner and VDD of CI and at the other crossings.
+
+``make crossings-channel`` ran the channel bench at the two crossings where
+the clamp is slowest and fastest (2026-12-23, working tree of commit
+928cc1f, about 25 minutes each, two at once). Every row of the bench was
+met except recovery power, which the specification judges at typical only
+and which reads above its 300 uW there at ff and 0 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss, 85 C, supplies low
+     - ff, 0 C, supplies high
+   * - residual_600us (5 mV max)
+     - 0.313 mV
+     - 0.011 mV
+   * - residual_700us (1 mV max)
+     - 0.313 mV
+     - 0.011 mV
+   * - kick_600us (5 mV max)
+     - 0.348 mV
+     - 0.348 mV
+   * - t_trip and t10
+     - 91.6 and 88.0 us
+     - 91.4 and 115.7 us
+   * - recovery power (300 uW max at tt)
+     - 221.0 uW
+     - 303.4 uW
+
+
+5. Sequencer flow
+=================
+
+``scripts/flow.tcl`` takes ``rtl/kpc_seq.sv`` through the stock
+OpenROAD-flow-scripts flow on sg13g2_stdcell (``flow/kpc_seq``), then times
+the routed design with OpenSTA at the slow and the fast corner, one Liberty
+at a time, with a 5 % derate. The flow bench of CI prints its figures; on
+the working tree of commit 928cc1f (2026-12-23) it gave 205 cells, no
+detailed-routing violation, setup slack 69.3 and 69.6 ns and hold slack
+0.120 and 0.078 ns at slow and fast, and 0.357 uW of sequencer power at the
+fast corner (the larger of the two; 0.311 uW at slow), in 62 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The platform's routing tracks miss the cells' grid (read in its
+       track script).
+     - The stock track script gives Metal5 a 3.48 um x pitch and offsets
+       that do not match sg13g2_stdcell.
+     - The design's own track script: 0.48 um in x and 0.42 um in y on
+       Metal1 to Metal5, with a global-routing layer adjustment of 0.3.
+
+The strobe clocks only the trip register, so it is constrained as a clock
+of the CLK period that rises 480 ns after CLK falls. TRIP from the
+comparator's latch is timed from 355 to 410 ns after CLK falls (LATCH and
+its decision), which leaves about 70 ns before the strobe at tt; both come
+from the same delay line, so they track over the corners, but that margin
+was not checked at the corners. EN, VDD good and the missing-clock flag
+clear the reset synchroniser asynchronously and are timed against CLK here.
+The detailed router skips the LEF58 enclosure rules of the via layers, so
+its count of violations does not cover them.
+

@@ -29,76 +29,85 @@ figure is the residual electrode voltage 600 us after recovery starts.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 9581eed with an empty HOME
+The figures below come from `.ci/run` on a fresh clone of commit 928cc1f with an empty HOME
 (2026-12-23), that is `signoff run` on `signoff/kpc_comp.toml` and on
 `signoff/kakpulseclamp.toml`. Every block is simulated from its schematic except the sampled
 comparator, which is drawn and simulated extracted (capacitance only) wherever a bench holds it:
 the channel, latch_offset, comp_stress, idle, pulses, stopclk, powerup and shutdown benches. The
-real-number model is not built yet, so no figure is from the model. Samples are 40 fixed-seed
-mismatch draws at tt; the ss_cold and ff_hot sigmas are in the datasheet. Rows marked as the
+real-number model is not built yet, so no figure is from the model. The flow rows come from
+the flow bench, which takes the sequencer through the sg13g2_stdcell flow; it puts the
+sequencer's power at 0.357 uW (fast corner, 100 kHz). Samples are 40 fixed-seed
+mismatch draws at tt; the ss_cold and ff_hot figures are in the datasheet. Rows marked as the
 project's own are not in the specification. `kpc_comp` alone ends SIGNOFF PASS (DRC clean, LVS
 match, its offset row met, the layout fault caught); the channel ends SIGNOFF OPEN with every
 miss in `signoff/pending`.
 
 | row | limit | result | corners | status |
 |---|---|---|---|---|
-| residual_600us (channel.residual_600_mv) | at most 5 mV | 0.087 / 0.031 / 0.323 mV | tt / ss_cold / ff_hot | met, comparator extracted |
-| residual_600us_tt | at most 5 mV | 0.087 mV | tt | met |
-| residual_700us_1mv (stretch) | at most 1 mV | 0.088 mV | tt | met, comparator extracted |
+| residual_600us (channel.residual_600_mv) | at most 5 mV | 0.086 / 0.033 / 0.321 mV | tt / ss_cold / ff_hot | met, comparator extracted |
+| residual_600us_tt | at most 5 mV | 0.086 mV | tt | met |
+| residual_700us_1mv (stretch) | at most 1 mV | 0.086 mV | tt | met, comparator extracted |
 | latch_offset_sigma | at most 3 mV | 0.93 mV (sigma of 40) | tt | met, extracted |
 | latch_offset_sigma_stretch (stretch) | at most 1.5 mV | 0.93 mV | tt | met, extracted |
 | ota_offset_sigma | at most 1.5 mV | 0.85 mV (sigma of 40) | tt | met |
-| clamp_pole | 0 to 0.9 | 0.29 / 0.32 / 0.33 | tt / ss_cold / ff_hot | met |
+| clamp_pole | 0 to 0.9 | 0.26 / 0.30 / 0.31 | tt / ss_cold / ff_hot | met |
 | loop_pm | at least 60 deg | 81.5 / 85.1 / 77.6 deg | tt / ss_cold / ff_hot | met |
-| idac_dnl | at most 0.5 LSB, every sample | 0.109 LSB (worst of 40) | tt | met |
-| idac_inl | at most 0.5 LSB, every sample | 0.082 LSB (worst of 40) | tt | met |
+| idac_dnl | at most 0.5 LSB, every sample | 0.080 LSB (worst of 40) | tt | met |
+| idac_inl | at most 0.5 LSB, every sample | 0.069 LSB (worst of 40) | tt | met |
 | idac_fs_low / idac_fs_high | 598.5 to 661.5 uA over 0 to 2.2 V | 641.3 to 641.6 / 638.4 to 638.7 / 644.2 to 644.9 uA | tt / ss_cold / ff_hot | met |
 | bias_startup | at most 20 us | 4.02 / 3.58 / 4.37 us | tt / ss_cold / ff_hot | met |
-| power_recovery | at most 300 uW | 249.4 uW | tt | met (attempt 2) |
+| power_recovery | at most 300 uW | 248.7 uW | tt | met (attempt 2) |
 | shutdown_current | at most 5 uA at 85 C | 0.38 / 0.24 / 0.74 uA | tt / ss_cold / ff_hot | met |
 | seq_reset | 0 unknown outputs | 0 | logic | met |
-| model_agreement, seq_bench, flow rows | | not built | | listed |
+| flow_violations | 0 routing violations | 0 | flow | met |
+| flow_setup_slow / flow_hold_slow | at least 0 ns, 5 % derate | 69.3 / 0.120 ns | flow, slow | met |
+| flow_setup_fast / flow_hold_fast | at least 0 ns, 5 % derate | 69.6 / 0.078 ns | flow, fast | met |
+| model_agreement, seq_bench | | not built | | listed |
 | comp_trip_offset (own, kpc_comp alone) | within 1 mV | -0.32 / -0.38 / +0.14 mV | tt / ss_cold / ff_hot | met, extracted |
 | pre_pulse_level (own) | within 0.1 mV | -0.0000002 / -0.0000007 / 0.000057 mV | tt / ss_cold / ff_hot | met |
-| kick_600us (own) | at most 5 mV | 0.13 / 0.09 / 0.38 mV | tt / ss_cold / ff_hot | met |
+| kick_600us (own) | at most 5 mV | 0.13 / 0.14 / 0.38 mV | tt / ss_cold / ff_hot | met |
 | idle_offset (own) | within 0.1 mV | 0.0003 / 0.0004 / 0.0004 mV | tt / ss_cold / ff_hot | met |
 | second_pulse_trip (own) | at most 10 us | 0 us (both pulses trip 21.5 us after t0) | tt | met |
-| stopped_clock_charge (own) | at most 10 nC | 5.16 / 1.63 / 0 nC | tt, CLK low in SLEW / low in CLAMP / high in SLEW | met |
-| stopped_clock_residual (own) | at most 5 mV | 0.82 / 0.04 / 0.27 mV | tt, the same three cases | met |
+| stopped_clock_charge (own) | at most 10 nC | 5.20 / 1.60 / 0 nC | tt, CLK low in SLEW / low in CLAMP / high in SLEW | met |
+| stopped_clock_residual (own) | at most 5 mV | 0.83 / 0.03 / 0.28 mV | tt, the same three cases | met |
 | powerup_gate_drive (own) | at most 0.4 V | 0.33 / 0.36 / 0.29 V | tt / ss_cold / ff_hot at 0 C | met |
 | powerup_charge (own) | within 10 pC | 0.013 / 0.009 / 0.022 pC | tt / ss_cold / ff_hot at 0 C | met |
-| vdd_good_threshold (own) | at most 0.95 V | 0.606 to 0.788 V | 11 of 12 runs | **unmet**: one run stops, listed |
-| clear_margin (own) | at least 50 mV | 94 to 192 mV | 11 of 12 runs | **unmet**: one run stops, listed |
+| vdd_good_threshold (own) | at most 0.95 V | 0.606 to 0.788 V | 0 and 85 C, VDDH 2.97 and 3.63 V, each corner | met |
+| clear_margin (own) | at least 50 mV | 94 to 192 mV | the same 12 runs | met |
 | clamp_gain (own) | 2 to 6.8 mS | 3.24 / 2.90 / 3.49 mS | tt / ss_cold / ff_hot | met |
 | comp_thin_gate_stress (own) | margin at least 0 | 188 / 131 / 186 mV | tt / ss_cold / ff_hot | met, extracted |
-| phase_nonoverlap (own) | at least 20 ns | 61 / 91 / 36 ns | tt / ss_cold / ff_hot | met |
-| missing_clock_timer (own) | 10 to 30 us, VDD 1.08 and 1.32 V | 18.4 to 18.7 / 27.3 to 27.4 / 11.0 to 11.2 us | tt / ss_cold / ff_hot | met |
+| phase_nonoverlap (own) | at least 20 ns | 62 / 91 / 38 ns | tt / ss_cold / ff_hot | met |
+| missing_clock_timer (own) | 10 to 30 us, VDD 1.08 and 1.32 V | 18.7 / 27.8 to 27.9 / 11.0 to 11.1 us | tt / ss_cold / ff_hot | met |
 | seq_reset_safe, seq_two_pulse (own) | 0 failures | 0 / 0 | logic | met |
 
 The channel bench also prints the figures below. t0 is the end of the gap, and t10 is taken on the
 double-layer voltage. The peak is the largest excursion of WE - RE from its pre-pulse value in the
 period that ends 600 us after t0, from the short kick at every S_LIN closure; its 1 us moving mean
 is the kick row above, and the quiet time is when that mean stays within 1 mV. Recovery power is
-judged at tt only; it reads 184.8 uW at ss_cold and 373.1 uW at ff_hot.
+judged at tt only; it reads 184.5 uW at ss_cold and 370.0 uW at ff_hot.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| t_trip_us (t0 to TRIP) | 91.5 | 91.6 | 91.3 |
-| t10_us (V_C within 10 mV) | 104.2 | 87.9 | 115.2 |
-| peak_600_mv | 44.0 | 34.0 | 53.4 |
-| quiet_1mv_us | 190.0 | 160.0 | 190.0 |
+| t_trip_us (t0 to TRIP) | 91.5 | 91.7 | 91.3 |
+| t10_us (V_C within 10 mV) | 101.3 | 88.2 | 113.0 |
+| peak_600_mv | 40.2 | 31.3 | 49.8 |
+| quiet_1mv_us | 180.0 | 130.2 | 180.4 |
 
-That CI run took 33.1 minutes of wall time on this machine's 8 cores and 147 CPU minutes (user
-plus system time of `time bash .ci/run`), against the aim of 30 minutes and 120 CPU minutes, so a
-2-core machine needs well over an hour. A later `.ci/run` on a fresh clone of commit 906d868, which
-changed only documents, took 32.7 minutes of wall time and 141.9 CPU minutes, still over both aims.
-One channel transient (1265 us) took about 25 CPU minutes at tt on one
-thread against the 12-minute target. Both stand in `signoff/pending`, and `make channel`, which
-runs the same bench, takes as long; it was not timed separately in a fresh clone.
-Channel runs with other phase lengths or solver settings can stop with "timestep too small".
-The design notes (section 3.1) trace this to a Newton iterate of the kit's PSP103 model, which
-has no voltage limiting. At a level-shifter flip or at the timer's edge detector the iterate
-swings to a nan, and ngspice retries from that nan. The benches in CI are runs that complete.
+That CI run took 30.6 minutes of wall time on this machine's 8 cores and 147.1 CPU minutes
+(user plus system time of `time bash .ci/run`), against the aim of 30 minutes and 120 CPU
+minutes, so a 2-core machine needs over an hour. Inside it the three channel runs took 27 to 28
+minutes each while sharing the cores; alone with six other runs on the 8 cores the same run took
+about 20 minutes at each corner, against the 12-minute target. Both stand in `signoff/pending`,
+and `make channel`, which runs the same bench, takes as long; it was not timed separately in a
+fresh clone.
+
+The channel runs used to stop with "timestep too small" at some CLK edges and at other solver
+settings. The design notes (sections 3.1 and 3.2) trace the CLK-edge stops to the benches'
+repeating PULSE clock, whose end-of-rise breakpoint ngspice lost at some periods: one time step
+then spanned the edge, and a Newton iterate of the kit's PSP103 model, which has no voltage
+limiting, turned to nan. The benches now take CLK from an explicit PWL source, and every
+channel-type bench and the past-compliance case (`make compliance`) complete at the reference
+settings. At reltol 1e-3 the channel still stops where ND's drive window opens (section 3.4).
 
 ![Differential electrode voltage at tt](doc/channel_tt.png)
 
@@ -111,7 +120,9 @@ Tools: `signoff` is needed to judge the design. Its last line is the verdict, an
 `SIGNOFF PASS` is signed off. The benches run in ngspice 45 with the IHP SG13G2 models in
 `$PDK_ROOT/ihp-sg13g2`, the sequencer is compiled by Verilator through ngspice's `vlnggen`, the
 reset test runs in Icarus Verilog, the comparator is drawn by Magic with the kit's device
-generators and plotted by KLayout, and the scripts need Tcl 8.6, gnuplot and patch.
+generators and plotted by KLayout, the sequencer goes through OpenROAD-flow-scripts
+(`$FLOW_HOME`, by default `/opt/orfs/flow`) with Yosys and OpenROAD, and the scripts need Tcl
+8.6, gnuplot and patch.
 
 The main job runs the whole channel at the typical corner, plots the differential electrode
 voltage to `build/channel_tt.png` and lists any row that missed. It fails only when the
@@ -126,7 +137,8 @@ reset and two-pulse test, `signoff run` on `signoff/kpc_comp.toml` and on
     make check
 
 Longer runs stay outside CI and are recorded in `doc/design_notes.rst`: `make crossings` (each
-block's shortest bench at the crossings of the ranges), `make mismatch` (the 40-sample rows at
+block's shortest bench at the crossings of the ranges), `make crossings-channel` (the channel at
+the two crossings where its clamp is slowest and fastest), `make mismatch` (the 40-sample rows at
 ss_cold and ff_hot) and `make compliance` (one pulse past the 2.2 V compliance).
 
 ## 4. Files
@@ -139,7 +151,8 @@ The table below lists where each part lives.
 | `rtl/` | `kpc_seq.sv`, the sequencer, and its one-vector wrapper for d_cosim |
 | `benches/` | plain ngspice decks, one for each bench, `channel_setup.inc` shared by the whole-channel decks, and the crossing corners |
 | `layout/` | `kpc_comp.tcl`, the Magic script that draws the comparator, and its plot script |
-| `scripts/` | `settle.tcl` (settling figures of the channel run) and `plot_channel.tcl` |
+| `flow/` | the sequencer's configuration and constraints for the sg13g2_stdcell flow |
+| `scripts/` | `settle.tcl` (settling figures of the channel run), `plot_channel.tcl`, `clock_pwl.tcl` (writes `benches/clock_pwl.inc`, the channel benches' CLK source) and `flow.tcl` (the sequencer through the flow, then its slack at slow and fast) |
 | `tests/` | tests of the measurement script and its planted slips, the sequencer test and the planted faults |
 | `signoff/` | the two configurations, the copy of the locked limits, and `pending`, the open items |
 | `doc/` | datasheet, design review table, design notes, the changes from the 180 nm design and plots |
