@@ -66,7 +66,7 @@ CLAMP   VCM          OTA in drive window   C_H tracks in phase   idle
 
 Each 10 us period of SLEW and CLAMP is cut into phases by kpc_clkgen from CLK
 with RC taps on kit cells. The table gives the times from the CLK edge named,
-from the clkgen bench on the schematic at tt (CI run of commit 928cc1f). The
+from the clkgen bench on the schematic at tt (CI run of commit a716868). The
 delay line runs only in SLEW and CLAMP, and its last three taps only in SLEW.
 
 =============================== ======================= ==========
@@ -79,8 +79,8 @@ top-plate reset opens (sample)  CLK falling             at once
 sampling switches and S_H open  CLK falling             62 ns
 S_2 to VTH and VCM              CLK falling             124 ns
 S_LIN window opens (CLAMP)      CLK falling             124 ns
-LATCH                           CLK falling             355 ns
-strobe of the trip register     CLK falling             478 ns
+LATCH                           CLK falling             354 ns
+strobe of the trip register     CLK falling             477 ns
 ND drive window opens (SLEW)    CLK falling             600 ns
 =============================== ======================= ==========
 
@@ -93,7 +93,7 @@ stops at the other level.
 4. Characteristics
 ==================
 
-The characteristics below come from the CI run of commit 928cc1f
+The characteristics below come from the CI run of commit a716868
 (``.ci/run`` in a fresh clone, 2026-12-23). All blocks are simulated from
 their schematics with estimated wire loads, except the sampled comparator,
 which is extracted from its layout (capacitance only) in every bench that holds

@@ -554,7 +554,10 @@ shorter: 30.6 minutes and 147.1 CPU minutes against 32.7 and 141.9. The
 startup bench's smaller step (section 3.4) added about 3 CPU minutes, and
 the rest of the difference was not traced. The same channel run took 20
 minutes among seven runs and 27.5 minutes inside CI, so its time depends on
-what shares the cores as much as on the circuit. The longer S_LIN window moves the channel's figures at
+what shares the cores as much as on the circuit. In the CI run of commit
+a716868, which also ends the two-pulse run after the second trip, the
+channel runs took 24 to 25 minutes, and CI 27.5 minutes and 136.3 CPU
+minutes. The longer S_LIN window moves the channel's figures at
 tt as follows: t10 from 104.2 to 101.3 us, the peak from 44.0 to 40.2 mV,
 quiet_1mv from 190 to 180 us and the recovery power from 249.4 to 248.7 uW;
 the residual (0.086 mV) and t_trip (91.5 us) are unchanged. The loop bench

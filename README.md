@@ -29,7 +29,7 @@ figure is the residual electrode voltage 600 us after recovery starts.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 928cc1f with an empty HOME
+The figures below come from `.ci/run` on a fresh clone of commit a716868 with an empty HOME
 (2026-12-23), that is `signoff run` on `signoff/kpc_comp.toml` and on
 `signoff/kakpulseclamp.toml`. Every block is simulated from its schematic except the sampled
 comparator, which is drawn and simulated extracted (capacitance only) wherever a bench holds it:
@@ -93,11 +93,11 @@ judged at tt only; it reads 184.5 uW at ss_cold and 370.0 uW at ff_hot.
 | peak_600_mv | 40.2 | 31.3 | 49.8 |
 | quiet_1mv_us | 180.0 | 130.2 | 180.4 |
 
-That CI run took 30.6 minutes of wall time on this machine's 8 cores and 147.1 CPU minutes
-(user plus system time of `time bash .ci/run`), against the aim of 30 minutes and 120 CPU
-minutes, so a 2-core machine needs over an hour. Inside it the three channel runs took 27 to 28
-minutes each while sharing the cores; alone with six other runs on the 8 cores the same run took
-about 20 minutes at each corner, against the 12-minute target. Both stand in `signoff/pending`,
+That CI run took 27.5 minutes of wall time on this machine's 8 cores, within the aim of 30, and
+136.3 CPU minutes (user plus system time of `time bash .ci/run`), over the aim of 120, so a
+2-core machine needs over an hour. Inside it the three channel runs took 24 to 25 minutes each
+while sharing the cores, and about 20 minutes with six other runs on the 8 cores, against the
+12-minute target. Both stand in `signoff/pending`,
 and `make channel`, which runs the same bench, takes as long; it was not timed separately in a
 fresh clone.
 
