@@ -8,9 +8,10 @@ GDS       := $(BUILD)/gds/kpc_comp.gds
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RTL       := rtl/kpc_seq.sv rtl/kpc_seq_cosim.sv
 CORNER    ?= tt
+RUN       ?= $(BUILD)/signoff/kakpulseclamp
 JOBS      ?= 2
 
-.PHONY: all cosim gds layout-png test test-settle test-mutants test-clock seq-reset channel compliance crossings crossings-channel mismatch signoff check clean
+.PHONY: all cosim gds layout-png doc-plots test test-settle test-mutants test-model-measure test-clock seq-reset seq channel compliance crossings crossings-channel mismatch signoff check clean
 
 all: cosim gds
 
@@ -46,9 +47,17 @@ layout-png: $(GDS)
 	klayout -zz -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/kpc_comp_layout.png
 
 # ---------------------------------------------------------------------------
+# datasheet plots
+# ---------------------------------------------------------------------------
+# Drawn from the records of a finished sign-off run, by default the last
+# `make signoff` or `make check`.
+doc-plots:
+	tclsh scripts/plot_doc.tcl $(RUN) doc
+
+# ---------------------------------------------------------------------------
 # tests
 # ---------------------------------------------------------------------------
-test: test-settle test-mutants seq-reset test-clock
+test: test-settle test-mutants test-model-measure seq-reset test-clock
 	grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/reset.log
 	grep -q '^reset_failures = 0$$' $(BUILD)/rtl/reset.log
 	grep -q '^pulse_failures = 0$$' $(BUILD)/rtl/reset.log
@@ -64,12 +73,33 @@ test-settle:
 test-mutants:
 	tclsh tests/mutants.tcl
 
+# the model bench's measures, and planted slips in a copy of model_measure.tcl
+test-model-measure:
+	tclsh tests/test_model_measure.tcl
+	tclsh tests/mutants.tcl tests/test_model_measure.tcl scripts/model_measure.tcl tests/mutants_model
+
 $(BUILD)/rtl/tb_kpc_seq_reset: rtl/kpc_seq.sv tests/rtl/tb_kpc_seq_reset.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
 seq-reset: $(BUILD)/rtl/tb_kpc_seq_reset
 	vvp -n $< | tee $(BUILD)/rtl/reset.log
+
+MODEL := model/kpc_model.sv model/kpc_phases_model.sv model/kpc_electrode_model.sv
+
+$(BUILD)/rtl/tb_kpc_seq_model: tests/rtl/tb_kpc_seq_model.sv $(MODEL) rtl/kpc_seq.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
+# Both benches print their figures and signoff judges them, so a non-zero
+# figure passes here. A failed build or run, or a missing figure, does not.
+seq: seq-reset $(BUILD)/rtl/tb_kpc_seq_model
+	vvp -n $(BUILD)/rtl/tb_kpc_seq_model > $(BUILD)/rtl/model.log 2>&1; \
+	    status=$$?; cat $(BUILD)/rtl/model.log; test $$status -eq 0
+	grep -q '^unknown_outputs = [0-9][0-9]*$$' $(BUILD)/rtl/reset.log
+	grep -q '^reset_failures = [0-9][0-9]*$$' $(BUILD)/rtl/reset.log
+	grep -q '^pulse_failures = [0-9][0-9]*$$' $(BUILD)/rtl/reset.log
+	test "$$(grep -c '^failures = [0-9][0-9]*$$' $(BUILD)/rtl/model.log)" -eq 1
 
 # ---------------------------------------------------------------------------
 # runs
@@ -122,6 +152,15 @@ compliance: $(COSIM) $(GDS)
 mismatch: $(COSIM) $(GDS)
 	-signoff sim $(CONFIG) latch_offset ota_offset idac_lin -j $(JOBS) --corner ss_cold,ff_hot \
 	    --out $(BUILD)/mismatch | tee $(BUILD)/mismatch.log
+
+# The residual's spread over mismatch: the loop bench's settled held error
+# over 40 samples at each corner, and three samples of the whole channel at
+# tt (four channel runs of about 20 CPU minutes each, at once).
+mismatch-residual: $(COSIM) $(GDS)
+	-signoff sim benches/mismatch.toml loop -j $(JOBS) --corner tt,ss_cold,ff_hot \
+	    --out $(BUILD)/mismatch_loop | tee $(BUILD)/mismatch_loop.log
+	-signoff sim benches/mismatch.toml channel -j 4 --corner tt \
+	    --out $(BUILD)/mismatch_channel | tee $(BUILD)/mismatch_channel.log
 
 signoff: $(COSIM) $(GDS)
 	signoff run signoff/kpc_comp.toml

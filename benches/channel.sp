@@ -10,6 +10,7 @@
 .param clk_stop_high = 0
 .param start1 = 45u
 .param start2 = 1
+.param en_fall = 1
 .param vc0 = 0
 .include channel_setup.inc
 

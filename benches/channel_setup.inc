@@ -3,7 +3,8 @@
 * ============================================================================
 * The deck that includes this file sets code, nstim, ngap and nrec, the CLK
 * pulse count nclk and its stop level clk_stop_high, the START times start1
-* and start2, and the initial double-layer voltage vc0.
+* and start2, the time en_fall at which EN falls, and the initial double-layer
+* voltage vc0.
 .include ../ip/kpc_channel.spice
 .param vcm_v = 0.825
 .param vtr_v = 0.020
@@ -38,8 +39,9 @@ VST  st0 0 pwl(0 0 {start1} 0 {start1 + 10n} {vdd} {start1 + 10u} {vdd} {start1 
 + {start2} 0 {start2 + 10n} {vdd} {start2 + 10u} {vdd} {start2 + 10.01u} 0)
 XST1 st1 st0 vdd 0 sg13g2_inv_1
 XST2 start st1 vdd 0 sg13g2_inv_1
-* EN tied high through the pad resistance
-REN  vdd en 1k
+* EN high through the pad resistance until en_fall
+VEN  en0 0 pwl(0 {vdd} {en_fall} {vdd} {en_fall + 5n} 0)
+REN  en0 en 1k
 
 * phase lengths and code, each pin through 10 kohm
 VPC0 pc0 0 {vdd * bit(code, 0)}

@@ -81,6 +81,7 @@ let lsb = (current[63] - current[0]) / 63
 let step = current[1,63] - current[0,62]
 let dnl = step / lsb - 1
 let inl = (current - current[0]) / lsb - vector(64)
+wrdata idac_lin.dat dnl vs vector(63)+1 inl vs vector(64)
 let dnl_lsb = vecmax(abs(dnl))
 let inl_lsb = vecmax(abs(inl))
 let lsb_ua = lsb * 1e6

@@ -13,6 +13,7 @@
 .param clk_stop_high = 0
 .param start1 = 1
 .param start2 = 2
+.param en_fall = 1
 .param vc0 = 35m
 .include channel_setup.inc
 

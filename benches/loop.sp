@@ -83,6 +83,7 @@ ac dec 20 10m 100meg
 let loopgain = -v(avh)/v(ainp)
 let gain_db  = db(loopgain)
 let phase    = 180/PI*cph(loopgain)
+wrdata loop_gain.dat gain_db phase
 meas ac f_unity when gain_db=0 fall=1
 meas ac phase_unity find phase at=f_unity
 let pm_deg  = 180+phase_unity

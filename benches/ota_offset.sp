@@ -73,5 +73,10 @@ dc vstep -1m 1m 1m
 let isink = -i(vhold)
 let g_ms  = 1000*(isink[2]-isink[0])/2e-3
 print g_ms
+
+* wide sweep for the model's first-stage gain and current limits
+dc vstep -100m 100m 1m
+let isink = -i(vhold)
+wrdata ota_gain.dat v(xg.x) isink
 .endc
 .end

@@ -46,10 +46,11 @@ TRIP, BUSY                    out    1.2 V    handover seen, sequence running
 The sequencer steps through the states below on rising edges of CLK. Recovery
 starts (t0) when the gap ends, and NREC counts from t0. EN low, VDD below its
 good threshold (0.61 to 0.79 V over the crossings) or a lost clock reset it to
-IDLE asynchronously. EN low also opens RE. S_IDLE holds WE at VCM in IDLE and
-OFF. It is decoded from the sequencer state, so a lost clock or EN low also
-leaves the electrode shorted to VCM through the spread resistance. TRIP is
-cleared when STIM begins.
+IDLE asynchronously. In IDLE and OFF (EN low) S_IDLE holds WE and S_RECM
+holds RE at VCM. Both are decoded from the sequencer state, so a lost clock or
+EN low leaves the electrode pair shorted through the spread resistance and
+the switches (time constant about 130 us). TRIP is cleared when STIM begins,
+and again one period later.
 
 ======= ============ ===================== ===================== ==============
 State   RE           WE                    Clamp OTA             Comparator

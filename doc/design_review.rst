@@ -15,8 +15,7 @@ cases was raised against the plan later and is entered in section 3.
 ======================================
 
 The table lists every finding with its failing case, severity, fix and the
-covering run. "Not built yet" means the fix is in the plan but no circuit or
-bench carries it in this release.
+covering run.
 
 .. list-table::
    :header-rows: 1
@@ -57,20 +56,23 @@ bench carries it in this release.
      - With VDDH up before VDD, level-shifter latches settle at random and can
        short VCM to VSS or dump IDAC charge into WE.
      - serious
-     - Built: a VDD-good detector in kpc_bias drives CLRH, which forces every
+     - A VDD-good detector in kpc_bias drives CLRH, which forces every
        kpc_ls open and turns the IDAC off, and VGOOD holds the sequencer in
-       reset. Not built yet: the startup-bench cases with VDDH first and
-       their project rows.
-     - Pending (startup cases not built yet).
+       reset.
+     - powerup bench (VDDH up 50 us before VDD), project rows
+       powerup_gate_drive and powerup_charge at every corner; startup bench,
+       project rows vdd_good_threshold and clear_margin at 0 and 85 C with
+       VDDH at 2.97 and 3.63 V.
    * - R5
      - A clock stuck low in SLEW keeps ND on and removes 48 nC past balance.
      - serious
-     - Built: the missing-clock timer in kpc_clkgen (bias current into a
-       cap_cmim, 12 to 22 us over the corners) opens ND and S_LIN and resets
-       the sequencer to IDLE. Not built yet: the stopped-clock channel cases
-       and their rows.
-     - Project row missing_clock_timer (clkgen bench). Stopped-clock cases
-       pending.
+     - A missing-clock timer in kpc_clkgen opens ND and S_LIN and resets the
+       sequencer to IDLE. Its time is set by two RC timers (an rhigh
+       resistor and about 3 pF of cap_cmim each), one charged in each CLK
+       phase, 11 to 28 us over the corners and both ends of VDD.
+     - Project row missing_clock_timer (clkgen bench); stopclk bench (CLK
+       stopped low in SLEW, low in CLAMP and high in SLEW), project rows
+       stopped_clock_charge and stopped_clock_residual.
    * - R6
      - With a unit sigma of 3 %, 26 % of 40-seed sets exceed 0.5 LSB DNL.
      - serious
@@ -79,9 +81,10 @@ bench carries it in this release.
    * - M1
      - The trip comes about 91 us after t0, and path resistance moves t10.
      - minor
-     - The model is to take the slewing path resistance, latch offset and
-       IDAC current from block runs. t10 is taken on V_C.
-     - Channel bench prints t_trip_us and t10_us. Model not built yet.
+     - The model takes the slewing path resistance, latch offset and IDAC
+       current from block runs at the same corner. t10 is taken on V_C in
+       both.
+     - Row model_agreement (model bench, which prints every parameter).
    * - M2
      - 3 sigma of a 1.2 mV OTA offset plus 1.5 mV systematic exceeds 5 mV.
      - minor
@@ -96,8 +99,10 @@ bench carries it in this release.
      - No corner pairs low VDD with high VDDH, or fast with cold.
      - minor
      - Crossing runs before the corners close.
-     - Level shifter and bias crossings run by hand (design notes). Channel
-       crossings not run yet.
+     - ``make crossings`` (each block's shortest bench at four crossings)
+       and ``make crossings-channel`` (ss at 85 C with low supplies, ff at
+       0 C with high supplies), recorded in the design notes; the open
+       clkgen case is listed in signoff/pending.
    * - M5
      - CI may need ten channel transients of 6 to 18 minutes.
      - minor
@@ -299,3 +304,107 @@ The changes of the landing review were read once more by hand calculation.
      - Power stays near 340 uW unless the core itself is halved.
      - Core halved, mirrored currents kept by ratio, source at 14 units.
      - Row power_recovery.
+
+6. Landing review of the repairs
+================================
+
+The repaired channel was read against the specification with short loop and
+Icarus runs, planted slips on copies, timing-only flow runs and a CI run in a
+fresh clone. The table gives each case, its fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - EN low mid-recovery reset the sequencer to IDLE with re_vcm gated by
+       EN, so RE floated and V_C decayed only through each double layer's
+       10 Mohm (about 5.8 s from 0.65 V to 5 mV).
+     - serious
+     - re_vcm follows IDLE and recovery and is no longer gated by EN, so OFF
+       closes S_IDLE and S_RECM like IDLE. The level shifters are cleared by
+       VDD-good alone.
+     - enlow bench (EN low 30 us after t0), project row en_low_residual;
+       the reset test expects re_vcm = we_vcm = 1 with EN low (row
+       seq_reset_safe); the seq bench drops EN in every state;
+       shutdown_current unchanged.
+   * - E2
+     - The OTA's compensation capacitor returns to VSS, not as the
+       specification's Miller compensation.
+     - serious
+     - Not done in this release. Returning it to WE, switched or not, is the
+       next design step.
+     - Listed in signoff/pending (ota_miller_compensation).
+   * - E3
+     - Two slips of the residual window pass the tests of settle.tcl.
+     - serious
+     - Not done in this release.
+     - Listed in signoff/pending (bench_measurement_tests).
+   * - E4
+     - The logic fault was not planted.
+     - serious
+     - Planted as a patch to a copy of kpc_seq.sv that never clears the trip
+       register.
+     - signoff's faults check on rows seq_two_pulse and seq_bench.
+   * - E5
+     - channel_robustness was listed as a tool item.
+     - minor
+     - Reworded as unmet, with its attempts.
+     - signoff/pending.
+   * - E6
+     - The measurements inside the benches (latch_offset, idac_lin, loop,
+       stopclk, clkgen, comp_stress, powerup) have no known-answer test.
+     - serious
+     - Not done in this release. The model bench's own measurements have
+       known-answer tests with planted slips.
+     - Listed in signoff/pending (bench_measurement_tests);
+       tests/test_model_measure.tcl.
+   * - E7
+     - The flow's violation count is the router's alone, and both timing
+       corners read one nominal SPEF.
+     - serious
+     - Not done in this release.
+     - Listed in signoff/pending (flow_drc).
+   * - E8
+     - This table called built items pending.
+     - minor
+     - R4, R5 and M4 name their benches and rows.
+     - Sections 2 and 4.
+
+7. Review of the second changes
+===============================
+
+The changes that answer section 6 were read once more by hand calculation and
+one Icarus run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - A START edge inside the setup window can enter STIM with the trip
+       clear missed, and a two-flop START synchroniser would move t0 by 20 us
+       past the end of the channel record.
+     - A second clear of trip_q from a registered copy of STIM (a flop
+       output), no synchroniser.
+     - Reset test case with the first clear forced to miss (row
+       seq_two_pulse); the seq bench.
+   * - D2
+     - With OFF closing S_RECM, the reset test and three texts still
+       expected RE open.
+     - The test expects both switches closed in OFF, and the texts follow.
+     - Row seq_reset_safe.
+   * - D3
+     - A compensation capacitor returned to WE moves the planted OTA fault and
+       lets x follow every ND edge.
+     - Taken up with E2.
+     - Listed with E2.

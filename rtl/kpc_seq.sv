@@ -46,7 +46,7 @@ module kpc_seq (
   // ---------------------------------------------------------------------------
   // Asserted at once by EN low, VDD not good or a lost clock, released on the
   // second clock edge after all three clear. The sequencer therefore powers up
-  // in IDLE with every electrode switch open, whatever its flops held.
+  // in IDLE, whatever its flops held.
   logic arst_n;
   assign arst_n = en & vgood & ~clk_lost;
 
@@ -107,14 +107,24 @@ module kpc_seq (
   // ---------------------------------------------------------------------------
   // Clocked by the strobe after LATCH, so SLEW hands over to CLAMP within the
   // same period, before the drive window opens. The strobe runs only in SLEW,
-  // so the register is cleared from the CLK domain for the first period of
-  // STIM; otherwise every pulse after the first would skip slewing.
+  // so the register is cleared from the CLK domain when STIM begins; otherwise
+  // every pulse after the first would skip slewing.
+  // START is asynchronous at the pin, so an edge inside the setup window can
+  // enter STIM with the first clear missed. The second clear repeats it from a
+  // registered copy of STIM, a flop output that cannot glitch on SLEW to CLAMP.
+  logic stim_q;
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) trip_clear <= 1'b0;
-    else        trip_clear <= (state == IDLE) & start;
+    if (!rst_n) begin
+      trip_clear <= 1'b0;
+      stim_q     <= 1'b0;
+    end else begin
+      trip_clear <= (state == IDLE) & start;
+      stim_q     <= (state == STIM);
+    end
 
   logic trip_rst_n;
-  assign trip_rst_n = rst_n & ~trip_clear;
+  assign trip_rst_n = rst_n & ~trip_clear & ~stim_q;
 
   always_ff @(posedge strobe or negedge trip_rst_n)
     if (!trip_rst_n)                      trip_q <= 1'b0;
@@ -124,7 +134,8 @@ module kpc_seq (
   // Outputs
   // ---------------------------------------------------------------------------
   assign re_vss   = en & ((state == STIM) | (state == GAP));
-  assign re_vcm   = en & ((state == IDLE) | recovering);
+  // EN low resets to IDLE, so OFF shorts both electrodes to VCM like IDLE
+  assign re_vcm   = (state == IDLE) | recovering;
   assign cell_on  = (state == STIM) ? {code[5] & code[4], code[5], code[5] | code[4], code[3:0]} : 7'd0;
   assign slew_en  = (state == SLEW) & ~trip_q;
   assign clamp_en = (state == CLAMP) | ((state == SLEW) & trip_q);

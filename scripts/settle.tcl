@@ -338,4 +338,7 @@ proc report_time {name time t0 reason} {
     }
 }
 
-main $argv
+# run as a script; the model bench sources the procedures
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    main $argv
+}

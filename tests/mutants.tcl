@@ -1,25 +1,39 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# mutants.tcl    planted bugs that test_settle.tcl must catch
+# mutants.tcl    planted bugs that a test suite must catch
 # ============================================================================
 package require Tcl 8.6
 
-set root  [file dirname [file dirname [file normalize [info script]]]]
-set suite [file join $root tests test_settle.tcl]
-set work  [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] settle-mutants-[pid]]
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set suite   [file join $root tests test_settle.tcl]
+set script  [file join $root scripts settle.tcl]
+set folder  tests/mutants
+if {$argc == 3} {
+    lassign $argv suite script folder
+    set suite [file normalize $suite]
+    set script [file normalize $script]
+} elseif {$argc != 0} {
+    puts "usage: mutants.tcl ?SUITE SCRIPT PATCHES?"
+    exit 1
+}
+set patch_folder [file normalize [expr {$argc ? $folder : [file join $root $folder]}]]
+set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+    [file rootname [file tail $script]]-mutants-[pid]]
 
-# Runs the suite on a copy of settle.tcl with the patch applied (none for the
-# reference copy) and returns its status and its last line.
+# Runs the suite on a copy of the script under scripts/, where the patches
+# expect it, with the patch applied (none for the reference copy), and
+# returns its status and its last line.
 proc run_suite {patch} {
     set folder [file join $::work [file rootname [file tail [expr {$patch eq "" ? "reference" : $patch}]]]]
+    set copy [file join $folder scripts [file tail $::script]]
     file mkdir [file join $folder scripts]
-    file copy [file join $::root scripts settle.tcl] [file join $folder scripts settle.tcl]
+    file copy $::script $copy
     if {$patch ne ""} {
         if {[catch {exec patch --batch --silent -p1 -d $folder -i $patch 2>@1} message]} {
             return [list applies 0 status 1 summary "patch does not apply: $message"]
         }
     }
-    set status [catch {exec tclsh $::suite [file join $folder scripts settle.tcl] 2>@1} output]
+    set status [catch {exec tclsh $::suite $copy 2>@1} output]
     regsub {\nchild process exited abnormally$} $output {} output
     set summary [lindex [split [string trimright $output \n] \n] end]
     return [list applies 1 status $status summary $summary]
@@ -39,9 +53,9 @@ if {[dict get $result status] != 0} {
 puts "reference: [dict get $result summary]"
 
 # each planted bug
-set patches [lsort [glob -nocomplain -directory [file join $root tests mutants] *.patch]]
+set patches [lsort [glob -nocomplain -directory $patch_folder *.patch]]
 if {![llength $patches]} {
-    puts "mutants: no patch under tests/mutants"
+    puts "mutants: no patch under $folder"
     exit 1
 }
 foreach patch $patches {

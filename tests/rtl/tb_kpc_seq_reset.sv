@@ -1,5 +1,5 @@
 // ============================================================================
-// tb_kpc_seq_reset.sv    power-up, reset and two-pulse test of kpc_seq
+// tb_kpc_seq_reset.sv    power-up, reset and pulse tests of kpc_seq
 // ============================================================================
 `timescale 1ns/1ps
 module tb_kpc_seq_reset;
@@ -62,16 +62,23 @@ module tb_kpc_seq_reset;
     if (clamp_en === 1'b1) clamp_windows++;
   end
 
-  task automatic run_pulse(input integer number);
+  // With the first clear missed, TRIP may stay high for the first STIM period.
+  task automatic run_pulse(input integer number, input bit first_clear);
     strobes = 0;
     slew_windows = 0;
     clamp_windows = 0;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     #1;
-    if (trip !== 1'b0) begin
+    if (first_clear && trip !== 1'b0) begin
       pulse_failures++;
       $display("FAIL pulse %0d: TRIP still high in STIM", number);
+    end
+    wait (dut.state == dut.GAP);
+    #1;
+    if (trip !== 1'b0) begin
+      pulse_failures++;
+      $display("FAIL pulse %0d: TRIP still high in GAP", number);
     end
     wait (busy === 1'b0);
     #1;
@@ -112,18 +119,30 @@ module tb_kpc_seq_reset;
     end
 
     // two pulses in a row: each must slew before it clamps
-    run_pulse(1);
+    run_pulse(1, 1'b1);
     repeat (2) @(posedge clk);
-    run_pulse(2);
+    run_pulse(2, 1'b1);
 
-    // EN low is OFF: RE open, WE still on VCM
+    // A START edge inside the setup window can enter STIM with the first
+    // clear missed; the registered STIM clear must still empty the register.
+    repeat (2) @(posedge clk);
+    force dut.trip_clear = 1'b0;
+    fork
+      run_pulse(3, 1'b0);
+      begin
+        wait (dut.state == dut.GAP);
+        release dut.trip_clear;
+      end
+    join
+
+    // EN low is OFF: both electrodes on VCM
     en = 1'b0;
     #1;
     check_known("with EN low");
     expect_safe("with EN low");
-    if (re_vcm !== 1'b0 || we_vcm !== 1'b1) begin
+    if (re_vcm !== 1'b1 || we_vcm !== 1'b1) begin
       failures++;
-      $display("FAIL with EN low: RE not open or WE not on VCM");
+      $display("FAIL with EN low: RE or WE not on VCM");
     end
 
     $display("unknown_outputs = %0d", unknown);

@@ -1,0 +1,162 @@
+// ============================================================================
+// kpc_model.sv    real-number model of the channel and its electrodes
+// ============================================================================
+// The sequencer is the product RTL. The analog blocks are reduced to the
+// figures that the block runs give:
+//
+//   comparator  trips when V_C < V_TR + V_OS,LATCH at the falling CLK edge
+//   clamp       I_SINK = GM2 A1 (V_H - V_OS,OTA), V_H = V_C held at that edge,
+//               clipped to -I_SOURCE ... +I_SINK,MAX
+//   IDAC        I_CODE into WE while any cell is on
+//   switches    on-resistances, the VCM source impedance included
+//
+// Every switch opens while VDD is not good, as the level-shifter clear does.
+// With passive set, recovery closes S_IDLE in place of ND and the clamp
+// (passive recharge on the same load, for comparison).
+`timescale 1ns/1ps
+module kpc_model (
+  input  logic       clk,
+  input  logic       en,
+  input  logic       vgood,
+  input  logic       start,
+  input  logic [5:0] code,
+  input  logic [5:0] nstim,
+  input  logic [5:0] ngap,
+  input  logic [6:0] nrec,
+  input  logic       passive,
+  output logic       trip,
+  output logic       busy,
+  output logic [6:0] cells,
+  output logic       s_reg,
+  output logic       s_recm,
+  output logic       s_idle,
+  output logic       nd,
+  output logic       s_lin,
+  output logic       clk_lost
+);
+
+  // ---------------------------------------------------------------------------
+  // parameters from the block runs (defaults: design targets at tt)
+  // ---------------------------------------------------------------------------
+  real v_tr       = 0.020;     // V, VTH - VCM
+  real v_os_latch = 0.0;       // V, comparator trip offset
+  real v_os_ota   = 0.0;       // V, clamp offset on the electrode load
+  real gm2        = 60e-6;     // S, output stage, x to OUT current
+  real a1         = 57.0;      // V/V, first stage, input to x
+  real i_source   = 40e-6;     // A, class-A source
+  real i_sink_max = 400e-6;    // A, largest net sink
+  real i_lsb      = 10e-6;     // A, one LSB of the IDAC at the bench code
+
+  initial begin
+    void'($value$plusargs("v_tr=%f", v_tr));
+    void'($value$plusargs("v_os_latch=%f", v_os_latch));
+    void'($value$plusargs("v_os_ota=%f", v_os_ota));
+    void'($value$plusargs("gm2=%f", gm2));
+    void'($value$plusargs("a1=%f", a1));
+    void'($value$plusargs("i_source=%f", i_source));
+    void'($value$plusargs("i_sink_max=%f", i_sink_max));
+    void'($value$plusargs("i_lsb=%f", i_lsb));
+    void'($value$plusargs("r_nd=%f", u_load.r_nd));
+    void'($value$plusargs("r_idle=%f", u_load.r_idle));
+    void'($value$plusargs("r_reg=%f", u_load.r_reg));
+    void'($value$plusargs("r_recm=%f", u_load.r_recm));
+    void'($value$plusargs("t_strobe=%f", u_phases.t_strobe));
+    void'($value$plusargs("t_drive=%f", u_phases.t_drive));
+    void'($value$plusargs("t_lin=%f", u_phases.t_lin));
+    void'($value$plusargs("t_lost=%f", u_phases.t_lost));
+  end
+
+  // ---------------------------------------------------------------------------
+  // sequencer and phases
+  // ---------------------------------------------------------------------------
+  logic       strobe, clki, nd_on, lin_on, trip_in;
+  logic       re_vss, re_vcm, slew_en, clamp_en, cmp_en, hold_en, we_vcm;
+  logic [6:0] cell_on;
+
+  kpc_seq u_seq (
+    .clk      (clk),
+    .strobe   (strobe),
+    .en       (en),
+    .vgood    (vgood),
+    .clk_lost (clk_lost),
+    .start    (start),
+    .trip_in  (trip_in),
+    .code     (code),
+    .nstim    (nstim),
+    .ngap     (ngap),
+    .nrec     (nrec),
+    .re_vss   (re_vss),
+    .re_vcm   (re_vcm),
+    .cell_on  (cell_on),
+    .slew_en  (slew_en),
+    .clamp_en (clamp_en),
+    .cmp_en   (cmp_en),
+    .hold_en  (hold_en),
+    .trip     (trip),
+    .busy     (busy),
+    .we_vcm   (we_vcm)
+  );
+
+  kpc_phases_model u_phases (
+    .clk      (clk),
+    .en       (en),
+    .cmp_en   (cmp_en),
+    .slew_en  (slew_en),
+    .clamp_en (clamp_en),
+    .clki     (clki),
+    .strobe   (strobe),
+    .nd_on    (nd_on),
+    .lin_on   (lin_on),
+    .clk_lost (clk_lost)
+  );
+
+  // ---------------------------------------------------------------------------
+  // switches, held open until VDD is good
+  // ---------------------------------------------------------------------------
+  assign cells  = vgood ? cell_on : 7'd0;
+  assign s_reg  = vgood & re_vss;
+  assign s_recm = vgood & re_vcm;
+  assign s_idle = vgood & (we_vcm | (passive & hold_en));
+  assign nd     = vgood & nd_on & ~passive;
+  assign s_lin  = vgood & lin_on & ~passive;
+
+  // IDAC: three cells of 16 LSB and four binary cells
+  real i_idac;
+  always @* i_idac = i_lsb * real'(16 * $countones(cells[6:4]) + 8 * cells[3] + 4 * cells[2]
+                                   + 2 * cells[1] + cells[0]);
+
+  // ---------------------------------------------------------------------------
+  // sampling instant: comparator and held error
+  // ---------------------------------------------------------------------------
+  real v_held = 0.0;
+  real i_clamp = 0.0;
+
+  initial trip_in = 1'b0;
+
+  always @(negedge clki) begin
+    if (cmp_en) trip_in = (u_load.vc_now() < v_tr + v_os_latch);
+    if (hold_en) begin
+      v_held  = u_load.vc_now();
+      i_clamp = -clip(gm2 * a1 * (v_held - v_os_ota), -i_source, i_sink_max);
+    end
+  end
+
+  function automatic real clip(input real x, input real low, input real high);
+    return (x < low) ? low : ((x > high) ? high : x);
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // electrodes
+  // ---------------------------------------------------------------------------
+  kpc_electrode_model u_load (
+    .idac_on (|cells),
+    .nd      (nd),
+    .s_lin   (s_lin),
+    .s_idle  (s_idle),
+    .s_reg   (s_reg),
+    .s_recm  (s_recm),
+    .i_idac  (i_idac),
+    .i_clamp (i_clamp)
+  );
+
+endmodule
