@@ -47,6 +47,9 @@ ISLD  vddh   bre    0.13m
 COTA  aota   0      20f
 COTB  bota   0      20f
 
+* C_H and the OTA side of the open S_LIN have no DC path
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op

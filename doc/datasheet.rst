@@ -5,16 +5,23 @@ kakpulseclamp datasheet
 1. Description
 ==============
 
-kakpulseclamp is a single-channel neural stimulator hard macro in IHP SG13G2.
-A 6-bit current DAC of hv PMOS cascode cells drives a monophasic pulse into the
-working electrode WE while the return electrode RE is held at VSS. Recovery
-follows the active pulse-clamp method of "On-Chip Active Pulse-Clamp
+kakpulseclamp is a single-channel neural stimulator hard macro in IHP SG13G2
+for the stimulation front end of an implantable deep-brain neuromodulation
+chip. A 6-bit current DAC of hv PMOS cascode cells drives a monophasic pulse
+into the working electrode WE while the return electrode RE is held at VSS.
+Recovery follows the active pulse-clamp method of "On-Chip Active Pulse-Clamp
 Stimulation (APCS) for Rapid Recovery, Charge-Balanced Neural Stimulation"
 (sections II and III). RE is switched to VCM and an hv NMOS pull-down (ND)
 discharges WE toward VSS in pulses. During the first microsecond of every
 clock period ND is off, no current flows in the load and WE - RE equals the
-double-layer voltage V_C. A sampled comparator trips when V_C falls below V_TR,
-and the clamp OTA then turns the held error into current until V_C is zero.
+double-layer voltage V_C. A sampled comparator trips when V_C falls below
+V_TR, and the clamp OTA then turns the held error into current until V_C is
+zero. The main figure is the residual WE - RE 600 us after recovery starts,
+which stays below 0.4 mV at every corner against a 5 mV limit.
+
+The macro holds five analog blocks (bias, IDAC, sampled comparator, clamp OTA,
+hv switch bank with its level shifters), a phase generator built from kit
+standard cells, and a synthesisable sequencer.
 
 2. Pins
 =======
@@ -28,7 +35,7 @@ VDDH, VDD, VSS                supply          3.3 V, 1.2 V and common ground
 WE, RE                        inout  3.3 V    electrode pads
 VCM, VTH                      in     analog   clamp reference, comparator threshold VCM + V_TR
 IREF                          in     analog   10 uA reference sink
-EN                            in     1.2 V    low is shutdown
+EN                            in     1.2 V    low is shutdown (OFF)
 CLK                           in     1.2 V    100 kHz, high is the sampling phase
 START                         in     1.2 V    starts one stimulus and recovery
 CODE[5:0]                     in     1.2 V    stimulus amplitude in 10 uA steps
@@ -36,6 +43,18 @@ NSTIM[5:0], NGAP[5:0]         in     1.2 V    pulse and gap lengths in clock per
 NREC[6:0]                     in     1.2 V    recovery length from t0 in clock periods
 TRIP, BUSY                    out    1.2 V    handover seen, sequence running
 ============================= ====== ======== ==============================================
+
+START is asynchronous. It is sampled at every rising CLK edge in IDLE, so it
+must stay high across one rising edge (the benches hold it for 10 us). A
+START edge close to a rising edge starts STIM at that edge or at the next one,
+and the trip register is cleared in either case. START held high starts a new
+sequence after one IDLE period. START while BUSY is high is ignored. CODE,
+NSTIM, NGAP and NREC must be stable from the START edge until BUSY falls. A
+length of 0 counts as one period.
+
+The benches feed VCM through 10 ohm with 100 nF of decoupling, VTH through
+1 kohm, IREF from a 10 uA sink with 10 Mohm in parallel, and every logic pin
+through 1 to 10 kohm from kit inverters with 5 ns edges.
 
 3. Operation
 ============
@@ -48,13 +67,14 @@ starts (t0) when the gap ends, and NREC counts from t0. EN low, VDD below its
 good threshold (0.61 to 0.79 V over the crossings) or a lost clock reset it to
 IDLE asynchronously. In IDLE and OFF (EN low) S_IDLE holds WE and S_RECM
 holds RE at VCM. Both are decoded from the sequencer state, so a lost clock or
-EN low leaves the electrode pair shorted through the spread resistance and
-the switches (time constant about 130 us). TRIP is cleared when STIM begins,
-and again one period later.
+EN low leaves the electrode pair shorted through the spread resistance and the
+switches (time constant about 130 us). TRIP is cleared when STIM begins, and
+again one period later.
 
 ======= ============ ===================== ===================== ==============
 State   RE           WE                    Clamp OTA             Comparator
 ======= ============ ===================== ===================== ==============
+OFF     VCM          VCM through S_IDLE    bias off              clocks gated
 IDLE    VCM          VCM through S_IDLE    biased, disconnected  idle
 STIM    VSS          IDAC, CODE cells on   disconnected          idle
 GAP     VSS          open                  disconnected          idle
@@ -67,7 +87,7 @@ CLAMP   VCM          OTA in drive window   C_H tracks in phase   idle
 
 Each 10 us period of SLEW and CLAMP is cut into phases by kpc_clkgen from CLK
 with RC taps on kit cells. The table gives the times from the CLK edge named,
-from the clkgen bench on the schematic at tt (CI run of commit a716868). The
+from the clkgen bench on the schematic at tt (CI run named in section 4). The
 delay line runs only in SLEW and CLAMP, and its last three taps only in SLEW.
 
 =============================== ======================= ==========
@@ -85,49 +105,73 @@ strobe of the trip register     CLK falling             477 ns
 ND drive window opens (SLEW)    CLK falling             600 ns
 =============================== ======================= ==========
 
+3.3 Shutdown, lost clock and power-up
+-------------------------------------
+
+EN low resets the sequencer to OFF, turns the bias off and gates the clock
+phases. S_IDLE and S_RECM stay closed, so a pulse's charge leaves the
+electrode through 2 kohm as in IDLE. With EN falling 30 us after t0 of a 13 nC
+pulse, 0.24 mV of V_C is left 800 us after the start of the run (enlow bench,
+tt). Shutdown current is below 1 uA at every corner.
+
 A missing-clock timer opens ND and S_LIN and resets the sequencer when no
-edge comes for 11.03 to 27.88 us over the corners and both ends of VDD (18.7
-us at tt). It is two RC timers (an rhigh resistor and about 3 pF each), one
-charged while CLK is high and one while it is low; either runs down when CLK
-stops at the other level.
+CLK edge comes for 11.0 to 27.9 us over the corners and both ends of VDD
+(18.7 us at tt). It is two RC timers (an rhigh resistor and about 3 pF each),
+one charged while CLK is high and one while it is low, and either runs down
+when CLK stops at the other level. S_IDLE then recovers the electrode
+passively. At tt a clock stopped low in the last slewing window takes
+5.20 nC past balance and leaves 0.83 mV after 800 us, stopped low in CLAMP
+1.60 nC and 0.03 mV, and stopped high in SLEW nothing and 0.28 mV. Recovery
+needs every low phase to end before the timer fires, so the low phase of CLK
+must stay below 11 us at every corner.
+
+Every level shifter holds its switch open and the IDAC mirror off until VDD
+is good. With VDDH up 50 us before VDD, no hv switch gate rises above 0.36 V
+and 0.02 pC reaches WE at any corner.
 
 4. Characteristics
 ==================
 
-The characteristics below come from the CI run of commit a716868
-(``.ci/run`` in a fresh clone, 2026-12-23). All blocks are simulated from
-their schematics with estimated wire loads, except the sampled comparator,
-which is extracted from its layout (capacitance only) in every bench that holds
-it. The real-number model is not built, so no figure is from the model. Corners
+The characteristics below come from the CI run of commit ee4d699
+(``.ci/run`` in a fresh clone with an empty HOME, 2026-12-24). Blocks are
+simulated from their schematics with estimated wire loads, except the sampled
+comparator, which is extracted from its layout (capacitance only) in every
+bench that holds it. Figures marked model come from the real-number model with
+its parameters taken from block runs at tt in the same model bench. Corners
 are tt (27 C, 1.2 V, 3.3 V), ss_cold (0 C, 1.08 V, 2.97 V) and ff_hot (85 C,
-1.32 V, 3.63 V). Mismatch figures are 40 fixed-seed samples at tt.
+1.32 V, 3.63 V). Mismatch figures are 40 fixed-seed samples at tt. The last
+column names what was simulated: schematic (the blocks from their
+schematics), sch + ext (schematic blocks with the extracted comparator),
+extracted (the comparator alone, extracted) or model.
 
-=================================== ============== ========================== =========
-Parameter                           Limit          tt / ss_cold / ff_hot      Unit
-=================================== ============== ========================== =========
-Residual WE - RE, 600 us after t0   5 max          0.086 / 0.033 / 0.321      mV
-Residual WE - RE, 700 us (stretch)  1 max (tt)     0.086                      mV
-Kick, 1 us mean, period to 600 us                  0.13 / 0.14 / 0.38         mV
-Time from t0 to TRIP                               91.5 / 91.7 / 91.3         us
-Time from t0 to abs(V_C) < 10 mV                   101.3 / 88.2 / 113.0       us
-Time from t0 to 1 us mean < 1 mV                   180.0 / 130.2 / 180.4      us
-Latch offset sigma (extracted)      3 max          0.93                       mV
-Comparator systematic offset                       -0.32 / -0.38 / +0.14      mV
-Clamp OTA offset sigma              1.5 max        0.85                       mV
-Clamp transconductance G            2 to 6.8       3.24 / 2.90 / 3.49         mS
-Sampled clamp pole                  0 to 0.9       0.26 / 0.30 / 0.31
-Continuous clamp phase margin       60 min         81.5 / 85.1 / 77.6         deg
-IDAC DNL, worst of 40               0.5 max        0.080                      LSB
-IDAC INL, worst of 40               0.5 max        0.069                      LSB
-IDAC full scale, 0 to 2.2 V         598.5 to 661.5 641.3 / 638.4 / 644.2 min  uA
-Bias start-up from EN               20 max         4.02 / 3.58 / 4.37         us
-Missing-clock timer, VDD 1.08/1.32  10 to 30       18.7 / 27.8 / 11.0 min     us
-Power during recovery               300 max (tt)   248.7 / 184.5 / 370.0      uW
-Shutdown current at 85 C            5 max          0.38 / 0.24 / 0.74         uA
-=================================== ============== ========================== =========
+=================================== ============== ========================== ====== =========
+Parameter                           Limit          tt / ss_cold / ff_hot      Unit   Source
+=================================== ============== ========================== ====== =========
+Residual WE - RE, 600 us after t0   5 max          0.086 / 0.033 / 0.321      mV     sch + ext
+Residual WE - RE, 700 us (stretch)  1 max (tt)     0.086                      mV     sch + ext
+Kick, 1 us mean, period to 600 us   5 max          0.13 / 0.14 / 0.38         mV     sch + ext
+Time from t0 to TRIP                               91.5 / 91.7 / 91.3         us     sch + ext
+Time from t0 to abs(V_C) < 10 mV                   101.3 / 88.2 / 113.0       us     sch + ext
+Time from t0 to 1 us mean < 1 mV                   180.0 / 130.2 / 180.4      us     sch + ext
+Time from t0 to abs(V_C) < 10 mV    10 % of above  101.8 (0.5 %)              us     model
+Latch offset sigma                  3 max          0.93                       mV     sch + ext
+Comparator systematic offset                       -0.32 / -0.38 / +0.14      mV     extracted
+Clamp OTA offset sigma              1.5 max        0.85                       mV     schematic
+Clamp transconductance G            2 to 6.8       3.24 / 2.90 / 3.49         mS     schematic
+Sampled clamp pole                  0 to 0.9       0.26 / 0.30 / 0.31                schematic
+Continuous clamp phase margin       60 min         81.5 / 85.1 / 77.6         deg    schematic
+ND on-resistance at 0.55 mA         100 max        35.4 / 36.1 / 37.8         ohm    schematic
+IDAC DNL, worst of 40               0.5 max        0.080                      LSB    schematic
+IDAC INL, worst of 40               0.5 max        0.069                      LSB    schematic
+IDAC full scale, 0 to 2.2 V         598.5 to 661.5 641.3 / 638.4 / 644.2 min  uA     schematic
+Bias start-up from EN               20 max         4.02 / 3.58 / 4.37         us     schematic
+Missing-clock timer, VDD 1.08/1.32  10 to 30       18.7 / 27.8 / 11.0 min     us     schematic
+Power during recovery               300 max (tt)   248.7 / 184.5 / 370.0      uW     sch + ext
+Shutdown current at 85 C            5 max          0.38 / 0.24 / 0.76         uA     sch + ext
+=================================== ============== ========================== ====== =========
 
 The sequencer is not simulated in transistors. Its power from the
-sg13g2_stdcell flow is 0.357 uW at the fast corner and 100 kHz (flow bench of
+sg13g2_stdcell flow is 0.382 uW at the fast corner and 100 kHz (flow bench of
 the CI run named above), beside the 248.7 uW that the channel draws in
 recovery at tt.
 
@@ -135,23 +179,21 @@ While S_LIN is open the clamp OTA output rests at a rail, so each closure
 gives WE - RE a kick of 10 to 20 ns. In the period that ends 600 us after t0
 the peak excursion is 40 mV at tt, while its 1 us mean stays within 0.13 mV.
 
-A clock that stops is caught by the missing-clock timer, which resets the
-sequencer to IDLE, where S_IDLE recovers the electrode passively. At tt a
-clock stopped low in the last slewing window takes 5.20 nC past balance and
-leaves 0.83 mV after 800 us; stopped low in CLAMP 1.60 nC and 0.03 mV; stopped
-high in SLEW nothing and 0.28 mV. With VDDH up 50 us before VDD, no hv switch
-gate rises above 0.36 V and 0.02 pC reaches WE.
+The differential electrode voltage of the channel bench at the three corners
+is plotted below (CI run named above, comparator extracted). The recovery
+panel draws the 1 us moving mean of WE - RE, as the kick row reads it.
 
-4.1 Mismatch at the three corners
----------------------------------
+.. image:: channel_corners.png
 
-The table gives the 40-sample offset sigmas at every corner. The ss_cold and
-ff_hot columns come from ``make mismatch`` (2026-12-23, working tree of commit
-a4b1095 with the comparator extracted, outside CI); the tt column comes from
-the CI run named in section 4. The IDAC linearity rows give the worst of the
-40 samples; their ss_cold and ff_hot columns come from the idac_lin bench of
-``make mismatch`` run on the working tree of commit 928cc1f with the bench
-that drives the cells through kpc_ls (2026-12-23, outside CI).
+4.1 Mismatch
+------------
+
+The table gives the 40-sample figures at every corner. The tt column comes
+from the CI run named in section 4. The ss_cold and ff_hot offset columns
+come from ``make mismatch`` (2026-12-23, working tree of commit a4b1095 with
+the comparator extracted, outside CI), and the IDAC columns from the idac_lin
+bench of ``make mismatch`` on the working tree of commit 928cc1f (2026-12-23,
+outside CI).
 
 =================================== ========== ======= ======= ======= ====
 Parameter                           Limit      tt      ss_cold ff_hot  Unit
@@ -162,9 +204,189 @@ IDAC DNL, worst of 40, schematic    0.5 max    0.080   0.083   0.072   LSB
 IDAC INL, worst of 40, schematic    0.5 max    0.069   0.071   0.063   LSB
 =================================== ========== ======= ======= ======= ====
 
-5. Passive recharge
-===================
+The clamp settles to its own offset, so the residual's spread is that of the
+sampled loop: the OTA input pair, the hold switch and its dummy, the output
+stage's balance and the kick at each S_LIN closure. It is read from the loop
+bench, whose sampled clamp starts 20 mV off and holds its error after four
+periods.
 
-The comparison with passive recharge on the same load is taken from the
-real-number model, which is not built in this release. The section stays open
-in ``signoff/pending``.
+The table gives the held error as the mean plus and minus three sigma of 40
+samples at every corner (``make mismatch-residual``, 2026-12-24, commit
+ee4d699, schematic, outside CI), and the residual of the whole channel for
+the mismatch samples that were run (same target, tt, schematic blocks with
+the extracted comparator).
+
+=================================== ========== ======= ======= ======= ====
+Parameter                           Limit      tt      ss_cold ff_hot  Unit
+=================================== ========== ======= ======= ======= ====
+Held error, mean                               0.47    0.62    0.65    mV
+Held error, sigma                              0.87    0.89    0.86    mV
+Held error, mean + 3 sigma          5 max      3.09    3.30    3.22    mV
+Held error, mean - 3 sigma          -5 min     -2.15   -2.06   -1.92   mV
+Sampled clamp pole, lowest of 40    0 min      0.13    0.14    0.26
+Sampled clamp pole, highest of 40   0.9 max    0.34    0.38    0.35
+Phase margin, least of 40           60 min     77.6    80.8    74.4    deg
+=================================== ========== ======= ======= ======= ====
+
+Three channel samples at tt were started. Two gave a residual of 1.036 mV and
+1.091 mV 600 us after t0 (kick 1.08 and 1.28 mV, t10 98.7 us), against
+0.086 mV without mismatch, inside the held error's three-sigma range. The
+third stopped with "timestep too small" at a CLK edge 20 us after t0 and gave
+no figure (section 9.2).
+
+4.2 Crossings
+-------------
+
+Every block's shortest bench ran once at the crossings that the ranges allow
+(``make crossings``: ss at 85 C with both supplies low, ff at 0 C with both
+high, tt with VDD 1.08 V and VDDH 3.63 V, and each passive corner against the
+opposite transistor corner; 2026-12-23, outside CI). Every row was met except
+one clkgen case, listed in section 8. The channel ran at the two crossings
+where the clamp is slowest and fastest (``make crossings-channel``,
+2026-12-23, working tree of commit 928cc1f).
+
+============================ ======================= =======================
+Figure                       ss, 85 C, supplies low  ff, 0 C, supplies high
+============================ ======================= =======================
+Residual 600 us (5 mV max)   0.313 mV                0.011 mV
+t_trip and t10               91.6 and 88.0 us        91.4 and 115.7 us
+Recovery power               221.0 uW                303.4 uW
+============================ ======================= =======================
+
+The recovery power at ff and 0 C is above 300 uW, which the specification
+judges at typical only. The design notes (section 4) give the block figures
+at every crossing.
+
+5. Passive and active recovery
+==============================
+
+The real-number model runs the bench pulse (code 13, 300 us, 200 us gap) once
+with active recovery and once with passive recharge on the same load: after
+the gap S_IDLE and S_RECM short both electrodes to VCM, with no ND and no
+clamp. The table gives the time from t0 until abs(V_C) stays within each level
+(model bench, tt, CI run named in section 4).
+
+============================== ============ ============ ====
+Level                          Active       Passive      Unit
+============================== ============ ============ ====
+V_TR = 20 mV                   84.6         431.9        us
+10 mV                          101.8        517.5        us
+1 mV                           136.8        801.7        us
+============================== ============ ============ ====
+
+.. image:: passive_active.png
+
+6. DC level over 500 pulses
+===========================
+
+The model repeats the bench pulse 500 times, each START one period after
+BUSY falls, and records V_C before every pulse. After the last pulse V_C is
+0.015 mV, and no level in the record exceeds 0.015 mV (model bench, tt, CI run
+named in section 4). The clamp leaves V_C at its own offset, and S_IDLE
+returns it toward zero in IDLE, so no charge builds up from pulse to pulse.
+
+.. image:: dc_level.png
+
+7. Real-number model
+====================
+
+``model/kpc_model.sv`` runs the sequencer RTL itself with real-valued stand-ins
+for the analog blocks. The electrode pair is linear between switch events, so
+V_C is advanced exactly from one event to the next. The model bench takes the
+parameters below from block runs at the same corner and compares the model's
+t10 with that of its own transistor channel (CI run named in section 4, tt).
+
+=================================== ============ ============================
+Parameter                           Value        Block run
+=================================== ============ ============================
+OTA first-stage gain A1             15.6         ota_offset, input sweep
+OTA output transconductance gm2     208 uS       ota_offset, input sweep
+G = gm2 A1                          3.24 mS      ota_offset, input sweep
+class-A source, largest sink        40.1, 251 uA ota_offset, input sweep
+OTA offset on the electrode load    0.017 mV     ota_offset, operating point
+ND on-resistance                    35.4 ohm     switches
+S_RECM and VCM source               35.1 ohm     switches
+S_IDLE, S_REG                       22.3, 70.6   switches (ohm)
+IDAC current at code 13             132.4 uA     idac_code
+comparator trip offset              -0.32 mV     comp_trip
+strobe, ND window, S_LIN window     477, 600,    clkgen (ns after CLK falling)
+                                    124
+missing-clock timer                 18.7 us      clkgen
+=================================== ============ ============================
+
+The sequencer bench (``make seq``) runs the RTL inside the model in Icarus and
+checks state order and phase lengths for lengths from 0 to the largest,
+the handover within the tripping period, a recovery that never trips, two
+pulses in a row, START held high and during recovery, EN low, a lost clock
+and VDD not good in every state, the cells of every CODE, the switch pairs
+that must never close together, and V_C after each bench pulse. It reports
+no failure.
+
+8. Plots
+========
+
+The clamp loop gain at the three corners (loop bench, schematic) and the IDAC
+linearity at tt (idac_lin bench, schematic, nominal and mismatch samples) are
+plotted below, with the comparator layout.
+
+.. image:: loop_gain.png
+
+.. image:: idac_linearity.png
+
+.. image:: kpc_comp_layout.png
+
+9. Unmet rows and open items
+============================
+
+The items below are not met or not built in this release. Each is listed in
+``signoff/pending`` with its reason and attempts.
+
+9.1 Channel run time
+--------------------
+
+One channel transient of 1265 us takes about 20 CPU minutes at tt on one
+thread, against the 12-minute target. In the CI run of commit ee4d699 the
+three channel runs took 24 minutes of wall time each, and CI as a whole took
+27.1 minutes of wall time on 8 cores and 129.5 CPU minutes. Three attempts are recorded in ``signoff/pending``.
+
+9.2 Channel robustness at looser tolerance
+------------------------------------------
+
+At reltol 1e-3 the channel transient stops where ND's drive window opens in
+the first SLEW period, where a Newton iterate of the kit's PSP103 model
+reaches nan and every retry starts from it. At the reference settings (gear,
+reltol 1e-4) every channel-type bench completes. One of three channel
+mismatch samples run outside CI stopped at a CLK edge (section 4.1).
+
+9.3 Clock generator at one crossing
+-----------------------------------
+
+At ss with bcs passives and VDD 1.32 V the clkgen bench stops with
+"timestep too small" 42 ns after the second rising edge of CLK, where the
+sampling switches' level shifters flip. The same bench completes at every
+corner of CI and at the other crossings.
+
+9.4 Compensation of the clamp OTA
+---------------------------------
+
+The specification's OTA has a Miller-compensated class-A output. Here the
+1.35 pF compensation capacitor returns from the first-stage output to VSS,
+because returned to OUT it is kicked at every S_LIN closure while OUT rests
+at a rail. The return to WE, the electrode side of S_LIN, is not built in
+this release.
+
+9.5 Tests of the benches' own measurements
+------------------------------------------
+
+The measurements inside the latch_offset, idac_lin, loop, stopclk, clkgen,
+comp_stress and powerup decks have no known-answer tests yet, and the tests
+of the settling script do not yet catch every slip of the residual window.
+The settling script and the model bench's measurements are tested with
+planted slips (``make test``).
+
+9.6 Flow DRC
+------------
+
+The flow bench counts the detailed router's violations, which skip the
+LEF58 via-enclosure rules. The kit's KLayout DRC does not run on the flow's
+final GDS yet, and both timing corners read one nominal SPEF.

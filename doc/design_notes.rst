@@ -420,12 +420,14 @@ the case used below.
   of the project, and no figure of the project comes from it.
 - **What the prints show.** The first large step of the failing attempt is
   at 211.585 us, in the drive window, while the ND level shifter flips.
+
   - In the first iteration, OUT of XLSND (the ND gate) is solved at 26 V, so
     ND pulls WE to -146 V.
   - The iterates then swing by tens of volts for seven iterations, and
     reach -3,170 V, 14,400 V and 10^7 V in the next three.
   - At 10^7 V the JUNCAP junction current of several devices evaluates to
     nan.
+
 - **Why no retry recovers.** The kit's compiled PSP103 has no voltage
   limiting (no ``$limit``). ngspice evaluates an OSDI device at the last
   iterate rather than at a predicted point. After a failed step it cuts the
@@ -437,6 +439,7 @@ the case used below.
   converged retry.
 - **Where the swings start.** A census of iterates past 4 V over the first
   100 us (STIM and GAP) found them only in kpc_clkgen.
+
   - Most are in the XOR edge detector of the missing-clock timer (XGEP), its
     inverter XGEB and XMPC. The next are the drive-window gates (XGND, XGLN,
     XGDW) and the clock input gates XIN1 and XIN2.
@@ -446,6 +449,7 @@ the case used below.
     high-gain region: the clock edge into the XOR, and the slow RC tap ramp
     into XBD5 ahead of the drive window. A regenerative level shifter then
     flips inside the same attempted step.
+
 - **Cost.** The same swings cost run time. Over the first 100 us at the
   reference settings, 1,859 of 8,595 attempted time points were rejected, and
   Newton took 3.5 iterations per accepted point, counting the iterations of
@@ -782,3 +786,101 @@ clear the reset synchroniser asynchronously and are timed against CLK here.
 The detailed router skips the LEF58 enclosure rules of the via layers, so
 its count of violations does not cover them.
 
+
+6. Real-number model
+====================
+
+``model/kpc_model.sv`` runs the product RTL (``rtl/kpc_seq.sv``) with
+real-valued stand-ins for the analog blocks, in Icarus. The electrode pair is
+linear between switch events, and its two double layers are equal, so their
+sum V_C follows one first-order equation and is advanced in closed form from
+event to event (``model/kpc_electrode_model.sv``). The comparator decides on
+V_C at the falling CLK edge against V_TR plus its trip offset, the clamp holds
+V_C at the same edge and drives I = gm2 A1 (V_H - V_OS) through S_LIN,
+clipped at the class-A source and the largest sink, and ND, S_RECM, S_IDLE
+and S_REG are resistors to their sources. The phase delays and the
+missing-clock timer follow kpc_clkgen (``model/kpc_phases_model.sv``).
+
+The model bench (``scripts/model.tcl``) runs the block decks through the
+corner's header and netlist, fits the OTA's first-stage gain, G and current
+limits from a 1 mV-step input sweep (``scripts/model_measure.tcl``), runs the
+model and its own transistor channel up to t0 + 150 us, and compares the two
+on t10. At tt in the CI run of commit ee4d699 it gave G = 3.24 mS (gm2 = 208 uS, A1 = 15.6), a 40.1 uA source, a
+251 uA sink, R_ND = 35.4 ohm, 35.1 ohm through S_RECM and the VCM source,
+132.4 uA at code 13, a -0.32 mV trip offset, and t10 of 101.77 us from the
+model against 101.25 us from the transistors (0.52 %).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model bench's first transistor run gave t10 = 0 and never
+       tripped.
+     - The deck was written into the run folder with its includes by
+       path, and ``kpc_channel.spice``'s ``$ROOT`` in the d_cosim path was
+       never replaced, so d_cosim loaded nothing; ngspice went on without
+       the sequencer.
+     - The bench reads every include into the deck and replaces ``$ROOT``,
+       and a log line of a failed code-model load now stops the bench.
+   * - The model's record held ``x`` for the recovery flag until the reset
+       synchroniser released.
+     - The flag was written as the sequencer's output, unknown before its
+       reset ends.
+     - The record writes 1 only for a known high level.
+   * - The model's IDAC gave 0 A for CODE 32 to 47 and 16 LSB for 48 to 63
+       (seq bench).
+     - The sum of three 1-bit cell flags inside a real expression was
+       evaluated at 1 bit and wrapped.
+     - The cells are counted with ``$countones`` before the conversion.
+   * - Three slips passed the measure script: a value on the line after its
+       name, a fit with every x equal after rounding, and a record with a
+       short or non-numeric column (tests/test_model_measure.tcl).
+     - ``\s`` spans line ends in the figure pattern, the fit tested only its
+       spread, and settle_time read only the samples it walked.
+     - The pattern takes blanks and tabs, the fit needs two distinct x
+       values, and settle_time checks every column first.
+   * - The switches bench's operating point converged only through ngspice's
+       transient fallback (signoff note in the CI run of commit ee4d699).
+     - C_H and the OTA side of the open S_LIN have no DC path.
+     - The deck sets the 1 Tohm shunt of the channel benches, and the model
+       bench now stops on a block run whose operating point falls back to a
+       transient one.
+   * - One of three channel mismatch samples at tt stopped with "timestep too
+       small" at the CLK edge 20 us after t0 (``make mismatch-residual``).
+     - Not isolated; the stall of section 3.1 at another event.
+     - None. The case stays in the run and is listed under
+       channel_robustness.
+
+7. Sequencer changes
+====================
+
+OFF (EN low) now closes S_RECM as well as S_IDLE: ``re_vcm`` follows IDLE and
+recovery and is no longer gated by EN. Before, RE floated in OFF and a pulse's
+charge decayed only through each double layer's 10 Mohm (about 5.8 s from
+0.65 V to 5 mV). The enlow bench drops EN 30 us after t0 and leaves 0.24 mV
+of V_C at 800 us (tt, working tree of this release).
+
+START is asynchronous at the pin, so an edge inside the setup window of CLK
+can take the state register into STIM while the one-period clear of the trip
+register misses it, and that recovery would then skip slewing. A second clear
+comes from a registered copy of ``state == STIM`` one period later. It is a
+flop output, so it cannot glitch where the state bits change from SLEW to
+CLAMP. A two-flop synchroniser on START would have moved t0 by 20 us, past the
+end of the channel record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The reset test's case with the first clear forced to miss reported
+       TRIP high in STIM.
+     - With that clear missed, TRIP stays high for the first STIM period
+       until the registered clear acts.
+     - That case checks TRIP in GAP. Every pulse is checked in GAP, and the
+       others in STIM too.

@@ -66,7 +66,9 @@ proc finish_deck {name pipe} {
     set log [read $channel]
     close $channel
     if {$failed} { stop "ngspice failed on $name ($message); see $name.log" }
-    set broken {^\s*(error|fatal)\M|timestep too small|aborted|interrupted due to error|failed!|undefined parameter|cannot open|failed to load|message: .*mismatched}
+    # A failed operating point falls back to a transient one and can leave
+    # nodes unsettled, so it counts as a failed run.
+    set broken {^\s*(error|fatal)\M|timestep too small|aborted|interrupted due to error|failed!|undefined parameter|cannot open|failed to load|message: .*mismatched|transient op started}
     if {[regexp -line -nocase "^.*($broken).*\$" $log line]} {
         stop "ngspice on $name printed: [string trim $line]"
     }

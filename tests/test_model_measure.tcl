@@ -6,36 +6,11 @@ package require Tcl 8.6
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set script [expr {$argc ? [file normalize [lindex $argv 0]] : [file join $root scripts model_measure.tcl]}]
-set passed 0
-set failed 0
-set misses {}
 
 # ---------------------------------------------------------------------------
 # checks
 # ---------------------------------------------------------------------------
-# A condition that raises an error (a nan in arithmetic, a key not returned)
-# counts as a miss, so the suite always reaches its summary.
-proc check {name condition} {
-    if {[catch {uplevel 1 [list expr $condition]} result]} {
-        set result 0
-        set condition "$condition (error: [lindex [split $::errorInfo \n] 0])"
-    }
-    if {$result} {
-        incr ::passed
-    } else {
-        incr ::failed
-        lappend ::misses $name
-        puts "FAIL $name: $condition"
-    }
-}
-
-proc near {value expected tolerance} {
-    if {![string is double -strict $value]
-        || [catch {expr {abs($value - $expected) <= $tolerance}} inside]} {
-        return 0
-    }
-    return $inside
-}
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 
 # Relative tolerance of one part in a million.
 proc close_to {value expected} {

@@ -8,9 +8,6 @@ set root   [file dirname [file dirname [file normalize [info script]]]]
 set script [expr {$argc ? [file normalize [lindex $argv 0]] : [file join $root scripts settle.tcl]}]
 set work   [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] settle-test-[pid]]
 file mkdir $work
-set passed 0
-set failed 0
-set misses {}
 
 # ---------------------------------------------------------------------------
 # synthetic channel records
@@ -109,29 +106,7 @@ proc run_settle {args} {
     return [list $status $figures $output]
 }
 
-# A condition that raises an error (a figure not printed, a nan in arithmetic)
-# counts as a miss, so the suite always reaches its summary.
-proc check {name condition} {
-    if {[catch {uplevel 1 [list expr $condition]} result]} {
-        set result 0
-        set condition "$condition (error: [lindex [split $::errorInfo \n] 0])"
-    }
-    if {$result} {
-        incr ::passed
-    } else {
-        incr ::failed
-        lappend ::misses $name
-        puts "FAIL $name: $condition"
-    }
-}
-
-proc near {value expected tolerance} {
-    if {![string is double -strict $value]
-        || [catch {expr {abs($value - $expected) <= $tolerance}} inside]} {
-        return 0
-    }
-    return $inside
-}
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 
 # Bad input must end with the script's own reason and status 1, not a Tcl
 # error trace from arithmetic on a word that should have been refused.
