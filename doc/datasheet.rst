@@ -132,7 +132,7 @@ and 0.02 pC reaches WE at any corner.
 4. Characteristics
 ==================
 
-The characteristics below come from the CI run of commit ee4d699
+The characteristics below come from the CI run of commit 924f3dd
 (``.ci/run`` in a fresh clone with an empty HOME, 2026-12-24). Blocks are
 simulated from their schematics with estimated wire loads, except the sampled
 comparator, which is extracted from its layout (capacitance only) in every
@@ -153,7 +153,7 @@ Kick, 1 us mean, period to 600 us   5 max          0.13 / 0.14 / 0.38         mV
 Time from t0 to TRIP                               91.5 / 91.7 / 91.3         us     sch + ext
 Time from t0 to abs(V_C) < 10 mV                   101.3 / 88.2 / 113.0       us     sch + ext
 Time from t0 to 1 us mean < 1 mV                   180.0 / 130.2 / 180.4      us     sch + ext
-Time from t0 to abs(V_C) < 10 mV    10 % of above  101.8 (0.5 %)              us     model
+Time from t0 to abs(V_C) < 10 mV    10 % of above  101.8 (0.54 %)             us     model
 Latch offset sigma                  3 max          0.93                       mV     sch + ext
 Comparator systematic offset                       -0.32 / -0.38 / +0.14      mV     extracted
 Clamp OTA offset sigma              1.5 max        0.85                       mV     schematic
@@ -211,8 +211,8 @@ bench, whose sampled clamp starts 20 mV off and holds its error after four
 periods.
 
 The table gives the held error as the mean plus and minus three sigma of 40
-samples at every corner (``make mismatch-residual``, 2026-12-24, commit
-ee4d699, schematic, outside CI), and the residual of the whole channel for
+samples at every corner (``make mismatch-residual``, 2026-12-24, working
+tree of commit ee4d699, schematic, outside CI), and the residual of the whole channel for
 the mismatch samples that were run (same target, tt, schematic blocks with
 the extracted comparator).
 
@@ -269,7 +269,7 @@ clamp. The table gives the time from t0 until abs(V_C) stays within each level
 ============================== ============ ============ ====
 Level                          Active       Passive      Unit
 ============================== ============ ============ ====
-V_TR = 20 mV                   84.6         431.9        us
+V_TR = 20 mV                   84.6         432.0        us
 10 mV                          101.8        517.5        us
 1 mV                           136.8        801.7        us
 ============================== ============ ============ ====
@@ -306,7 +306,7 @@ class-A source, largest sink        40.1, 251 uA ota_offset, input sweep
 OTA offset on the electrode load    0.017 mV     ota_offset, operating point
 ND on-resistance                    35.4 ohm     switches
 S_RECM and VCM source               35.1 ohm     switches
-S_IDLE, S_REG                       22.3, 70.6   switches (ohm)
+S_IDLE, S_REG                       22.4, 70.6   switches (ohm)
 IDAC current at code 13             132.4 uA     idac_code
 comparator trip offset              -0.32 mV     comp_trip
 strobe, ND window, S_LIN window     477, 600,    clkgen (ns after CLK falling)
@@ -345,9 +345,10 @@ The items below are not met or not built in this release. Each is listed in
 --------------------
 
 One channel transient of 1265 us takes about 20 CPU minutes at tt on one
-thread, against the 12-minute target. In the CI run of commit ee4d699 the
-three channel runs took 24 minutes of wall time each, and CI as a whole took
-27.1 minutes of wall time on 8 cores and 129.5 CPU minutes. Three attempts are recorded in ``signoff/pending``.
+thread, against the 12-minute target. In the CI run of commit 924f3dd the
+three channel runs took 20.3 to 20.5 minutes of wall time each, and CI as a
+whole took 22.6 minutes of wall time on 8 cores and 129.4 CPU minutes. Three
+attempts are recorded in ``signoff/pending``.
 
 9.2 Channel robustness at looser tolerance
 ------------------------------------------

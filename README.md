@@ -29,7 +29,7 @@ figure is the residual electrode voltage 600 us after recovery starts.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a fresh clone of commit ee4d699 with an empty HOME
+The figures below come from `.ci/run` on a fresh clone of commit 924f3dd with an empty HOME
 (2026-12-24), that is `signoff run` on `signoff/kpc_comp.toml` and on
 `signoff/kakpulseclamp.toml`. Every block is simulated from its schematic except the sampled
 comparator, which is drawn and simulated extracted (capacitance only) wherever a bench holds it:
@@ -59,7 +59,7 @@ caught). The open items in `signoff/pending` are the project's own and are liste
 | bias_startup | at most 20 us | 4.02 / 3.58 / 4.37 us | tt / ss_cold / ff_hot | met |
 | power_recovery | at most 300 uW | 248.7 uW | tt | met (attempt 2) |
 | shutdown_current | at most 5 uA at 85 C | 0.38 / 0.24 / 0.76 uA | tt / ss_cold / ff_hot | met |
-| model_agreement (model.t10_err_pct) | at most 10 % | 0.52 % (t10 101.77 us model, 101.25 us transistors) | tt | met, model against comparator extracted |
+| model_agreement (model.t10_err_pct) | at most 10 % | 0.54 % (t10 101.80 us model, 101.25 us transistors) | tt | met, model against comparator extracted |
 | seq_bench | 0 failed checks | 0 (33 kinds of check in 47,030 cases) | logic | met, model |
 | seq_reset | 0 unknown outputs | 0 | logic | met |
 | flow_violations | 0 routing violations | 0 | flow | met (router count; see section 5) |
@@ -99,14 +99,16 @@ judged at tt only; it reads 184.5 uW at ss_cold and 370.0 uW at ff_hot.
 
 The model bench (tt, same run) also gives passive recharge on the same load beside active
 recovery: from t0 to 20 mV, 10 mV and 1 mV the model takes 84.6, 101.8 and 136.8 us active and
-431.9, 517.5 and 801.7 us passive. Over 500 bench pulses the electrode's DC level is 0.015 mV
+432.0, 517.5 and 801.7 us passive. Over 500 bench pulses the electrode's DC level is 0.015 mV
 after the last pulse, and no level of the record exceeds that.
 
-That CI run took 27.1 minutes of wall time on this machine's 8 cores and 129.5 CPU minutes
-(user plus system time of `/usr/bin/time bash .ci/run`), within the aims of 30 minutes and 150
-CPU minutes. Three more channel runs outside CI shared the cores for its first 20 minutes. Inside
-it each of the three channel runs took 24 minutes of wall time and the model bench 10.6 minutes,
-against the 12-minute target of a channel run, which stays in `signoff/pending`.
+That CI run took 22.6 minutes of wall time on this machine's 8 cores, with nothing else running,
+and 129.4 CPU minutes (user plus system time of `/usr/bin/time bash .ci/run`), within the aims
+of 30 minutes and 150 CPU minutes. Inside it each of the three channel runs took 20.3 to 20.5
+minutes of wall time and the model bench 8.4 minutes, against the 12-minute target of a channel
+run, which stays in `signoff/pending`. A 2-core machine would need about 65 minutes of wall time
+for the same CPU time. An earlier CI run of commit ee4d699, with three more channel runs outside
+CI on the cores for its first 20 minutes, took 27.1 minutes and 129.5 CPU minutes.
 
 The channel runs used to stop with "timestep too small" at some CLK edges and at other solver
 settings. The design notes (sections 3.1 and 3.2) trace the CLK-edge stops to the benches'
