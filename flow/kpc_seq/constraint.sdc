@@ -4,16 +4,17 @@
 current_design kpc_seq
 
 set clk_period 10000
+set clk_high   1000
 set io_pct     0.2
 
 # Clocks
-create_clock -name clk -period $clk_period [get_ports clk]
+create_clock -name clk -period $clk_period -waveform [list 0 $clk_high] [get_ports clk]
 
 # kpc_clkgen derives the strobe from CLK: it rises about 480 ns after CLK falls
 # (478 ns at tt, delay-line tap 4) and falls with the next CLK rise. The two are
 # therefore timed as one synchronous pair, the strobe as a delayed CLK waveform.
 create_clock -name strobe -period $clk_period \
-  -waveform [list [expr {$clk_period / 2 + 480}] $clk_period] [get_ports strobe]
+  -waveform [list [expr {$clk_high + 480}] $clk_period] [get_ports strobe]
 
 set_clock_uncertainty -setup 0.2  [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
