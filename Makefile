@@ -36,6 +36,7 @@ cosim: $(COSIM)
 # ---------------------------------------------------------------------------
 # The GDS is built from the script and never committed.
 $(GDS): layout/kpc_comp.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"; exit 1; }
 	mkdir -p $(BUILD)/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kpc_comp.tcl > $(BUILD)/gds/magic.log 2>&1 \
 	    || { cat $(BUILD)/gds/magic.log; exit 1; }
@@ -105,13 +106,20 @@ seq: seq-reset $(BUILD)/rtl/tb_kpc_seq_model
 # runs
 # ---------------------------------------------------------------------------
 # signoff sim exits non-zero on a missed row as well as on a failed run, so
-# the target plots whenever ngspice finished and wrote its record, lists the
-# rows that missed, and fails only when the run itself failed.
+# the target lists the rows that missed and goes on to plot. It fails when the
+# run wrote no record, when the settling script fails on the record (its rows
+# were then not measured) and when signoff failed with no row missed.
 channel: $(COSIM) $(GDS)
-	signoff sim $(CONFIG) channel --corner $(CORNER) --out $(BUILD)/channel \
-	    | tee $(BUILD)/channel.log
-	tclsh scripts/plot_channel.tcl $(BUILD)/channel $(BUILD)/channel_$(CORNER).png
-	@grep '^row .*missed' $(BUILD)/channel.log || echo "channel: no row missed"
+	signoff sim $(CONFIG) channel --corner $(CORNER) --out $(BUILD)/channel > $(BUILD)/channel.log 2>&1; \
+	    status=$$?; cat $(BUILD)/channel.log; \
+	    record=$(BUILD)/channel/spec/channel/$(CORNER)/channel.dat; \
+	    test -f $$record || { echo "channel: the run wrote no record"; exit 1; }; \
+	    tclsh scripts/settle.tcl $$record > /dev/null \
+	        || { echo "channel: the settling script failed on $$record, so its rows were not measured"; exit 1; }; \
+	    tclsh scripts/plot_channel.tcl $(BUILD)/channel $(BUILD)/channel_$(CORNER).png || exit 1; \
+	    if grep '^row .*missed' $(BUILD)/channel.log; then echo "channel: the rows above missed"; \
+	    elif [ $$status -ne 0 ]; then echo "channel: signoff sim failed (exit $$status) with no row missed"; exit 1; \
+	    else echo "channel: no row missed"; fi
 
 # ---------------------------------------------------------------------------
 # longer runs outside CI, recorded in doc/design_notes.rst

@@ -33,8 +33,9 @@ RREF iref 0 10Meg
 .include clock_pwl.inc
 XCK1 ck1 ck0 vdd 0 sg13g2_inv_1
 XCK2 clk ck1 vdd 0 sg13g2_inv_2
-* START high for 10 us from start1 and from start2; 45 us spans the CLK
-* edge at 50 us, after the reset synchroniser has released
+* START high for 10 us from start1 and from start2; 35 us spans the CLK
+* edge at 40 us, after the reset synchroniser has released, so PREP takes
+* the period from 40 us and STIM starts at 50 us
 VST  st0 0 pwl(0 0 {start1} 0 {start1 + 10n} {vdd} {start1 + 10u} {vdd} {start1 + 10.01u} 0
 + {start2} 0 {start2 + 10n} {vdd} {start2 + 10u} {vdd} {start2 + 10.01u} 0)
 XST1 st1 st0 vdd 0 sg13g2_inv_1

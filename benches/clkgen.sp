@@ -12,7 +12,7 @@ VDD  vdd  0 {vdd}
 REN  vdd en 1k
 XLS  vddh vdd 0 en clrh enh enhb kpc_ls
 XB   vddh vdd 0 en enh enhb ibota vlcm clrh vgood kpc_bias
-XOTA vddh 0 vcm vcm otaout ibota enh enhb kpc_ota
+XOTA vddh 0 vcm vcm otaout ibota enh enhb vcm kpc_ota
 VCM  vcm 0 0.825
 COT  otaout 0 1p
 

@@ -61,8 +61,7 @@ XBTR  tripo trip vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-* Against reltol=1e-5 the trip point moved by up to 0.05 mV at 1e-4 and by
-* 0.003 mV at 3e-5.
+* tighter than the channel, so the trip point is within 0.003 mV of reltol=1e-5
 option reltol=3e-5
 save v(vdd) v(trip) v(latch) v(xdut.outa) v(xdut.outb)
 

@@ -11,7 +11,7 @@
 .param nrec = 40
 .param nclk = 1000
 .param clk_stop_high = 0
-.param start1 = 45u
+.param start1 = 35u
 .param start2 = 1
 .param en_fall = 200u
 .param vc0 = 0

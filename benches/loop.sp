@@ -34,8 +34,8 @@ XLREG vddh vdd 0 voff clrh sreg  sregb  kpc_ls
 * ---------------------------------------------------------------------------
 XLLNA vddh vdd 0 vonr clrh aslin aslinb kpc_ls
 XLSHA vddh vdd 0 vonr clrh ash   ashb   kpc_ls
-XOTAA vddh 0 ainp vcm aota aibn enh enhb kpc_ota
-XSWA  vddh 0 awe are vcm aota avh nd ndb sreg sregb srecm srecmb aslin aslinb ash ashb voff kpc_hvsw
+XOTAA vddh 0 ainp vcm aota aibn enh enhb acc kpc_ota
+XSWA  vddh 0 awe are vcm aota avh nd ndb sreg sregb srecm srecmb aslin aslinb ash ashb voff acc kpc_hvsw
 VINJ  ainp   avh    dc 0 ac 1
 
 * electrode load
@@ -59,8 +59,8 @@ RLNP  lnp    lnin   1k
 XLSHB vddh vdd 0 shin clrh bsh   bshb   kpc_ls
 XLLNB vddh vdd 0 lnin clrh bslin bslinb kpc_ls
 
-XOTAB vddh 0 bvh vcm bota bibn enh enhb kpc_ota
-XSWB  vddh 0 bwe bre vcm bota bvh nd ndb sreg sregb srecm srecmb bslin bslinb bsh bshb voff kpc_hvsw
+XOTAB vddh 0 bvh vcm bota bibn enh enhb bcc kpc_ota
+XSWB  vddh 0 bwe bre vcm bota bvh nd ndb sreg sregb srecm srecmb bslin bslinb bsh bshb voff bcc kpc_hvsw
 
 * electrode load
 CDLWB bwe    btw    120n

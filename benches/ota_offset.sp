@@ -38,8 +38,8 @@ XLREG vddh vdd 0 voff clrh sreg  sregb  kpc_ls
 * ---------------------------------------------------------------------------
 * OTA in the continuous clamp
 * ---------------------------------------------------------------------------
-XDUT  vddho 0 vh vcm ota ibn enh enhb kpc_ota
-XSW   vddh 0 we re vcm ota vh nd ndb sreg sregb srecm srecmb slin slinb sh shb voff kpc_hvsw
+XDUT  vddho 0 vh vcm ota ibn enh enhb cc kpc_ota
+XSW   vddh 0 we re vcm ota vh nd ndb sreg sregb srecm srecmb slin slinb sh shb voff cc kpc_hvsw
 
 * electrode load
 CDLW  we     tw     120n
@@ -54,7 +54,7 @@ RCTR  tr     re     10meg
 VCMG  vcmg   0      0.825
 VSTEP inpg   vcmg   0
 VHOLD outg   vcmg   0
-XG    vddh 0 inpg vcmg outg ibng enh enhb kpc_ota
+XG    vddh 0 inpg vcmg outg ibng enh enhb vcmg kpc_ota
 COUTG outg   0      20f
 
 .control

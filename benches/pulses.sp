@@ -10,8 +10,8 @@
 .param nrec = 20
 .param nclk = 1000
 .param clk_stop_high = 0
-.param start1 = 45u
-.param start2 = 335u
+.param start1 = 35u
+.param start2 = 325u
 .param en_fall = 1
 .param vc0 = 0
 .include channel_setup.inc

@@ -16,7 +16,7 @@ REA  vdd ena 1k
 XLEA vddh vdd 0 ena clrha enha enhba kpc_ls
 XBA  vddh vdd 0 ena enha enhba iba vlcma clrha vgooda kpc_bias
 VMA  iba ibna 0
-XOA  vddh 0 vcm vcm outa ibna enha enhba kpc_ota
+XOA  vddh 0 vcm vcm outa ibna enha enhba vcm kpc_ota
 
 * EN driven late through a kit buffer
 VENB enb0 0 pwl(0 0 40u 0 40.01u {vdd})
@@ -24,7 +24,7 @@ XBEB enb enb0 vdd 0 sg13g2_buf_1
 XLEB vddh vdd 0 enb clrhb enhb enhbb kpc_ls
 XBB  vddh vdd 0 enb enhb enhbb ibb vlcmb clrhb vgoodb kpc_bias
 VMB  ibb ibnb 0
-XOB  vddh 0 vcm vcm outb ibnb enhb enhbb kpc_ota
+XOB  vddh 0 vcm vcm outb ibnb enhb enhbb vcm kpc_ota
 
 * ---------------------------------------------------------------------------
 * VDD-good threshold, VDDH first
@@ -36,7 +36,7 @@ VDDC vddc 0 pwl(0 0 15u 0 75u {vdd})
 REC  vddc enc 1k
 XLEC vddh vddc 0 enc clrhc enhc enhbc kpc_ls
 XBC  vddh vddc 0 enc enhc enhbc ibc vlcmc clrhc vgoodc kpc_bias
-XOC  vddh 0 vcm vcm outc ibc enhc enhbc kpc_ota
+XOC  vddh 0 vcm vcm outc ibc enhc enhbc vcm kpc_ota
 XLFX vddh vddc 0 enc vddh flipc flipbc kpc_ls
 
 * OTA common mode and output loads
@@ -50,8 +50,8 @@ COC  outc 0 1p
 * ---------------------------------------------------------------------------
 .control
 * The 20 ns maximum step keeps the slow VDD ramp from carrying the flip-test
-* shifter through its regenerative flip in one step; with 200 ns the run at
-* tt, 0 C and VDDH 2.97 V stopped there (the design notes, section 3.4).
+* shifter through its regenerative flip in one step (the design notes,
+* section 3.4).
 tran 20n 100u 0 20n
 let ia = -vma#branch
 let ib = -vmb#branch

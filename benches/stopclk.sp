@@ -14,7 +14,7 @@
 .param nrec = 40
 .param nclk = {stop_case == 1 ? 20 : (stop_case == 2 ? 24 : 19)}
 .param clk_stop_high = {stop_case == 3 ? 1 : 0}
-.param start1 = 45u
+.param start1 = 35u
 .param start2 = 1
 .param en_fall = 1
 .param vc0 = 0

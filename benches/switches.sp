@@ -31,7 +31,7 @@ XLOFF vddh vdd 0 voff clrh soff  soffb  kpc_ls
 * ---------------------------------------------------------------------------
 * 0.55 mA is the mean slewing current from V_C = 0.65 V to the trip.
 XSWA  vddh 0 awe are vcm aota avh nd ndb soff soffb srecm srecmb soff soffb
-+ soff soffb soff kpc_hvsw
++ soff soffb soff acc kpc_hvsw
 ISLA  vddh   awe    0.55m
 ISLB  are    0      0.55m
 
@@ -41,7 +41,7 @@ ISLB  are    0      0.55m
 * 0.3 mA is the passive recharge current at V_C = 0.65 V, 0.13 mA the bench
 * stimulus.
 XSWB  vddh 0 bwe bre vcm bota bvh soff soffb sreg sregb soff soffb soff soffb
-+ soff soffb sidle kpc_hvsw
++ soff soffb sidle bcc kpc_hvsw
 ISLC  vddh   bwe    0.3m
 ISLD  vddh   bre    0.13m
 COTA  aota   0      20f

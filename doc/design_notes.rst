@@ -754,13 +754,24 @@ and which reads above its 300 uW there at ff and 0 C.
 =================
 
 ``scripts/flow.tcl`` takes ``rtl/kpc_seq.sv`` through the stock
-OpenROAD-flow-scripts flow on sg13g2_stdcell (``flow/kpc_seq``), then times
-the routed design with OpenSTA at the slow and the fast corner, one Liberty
-at a time, with a 5 % derate. The flow bench of CI prints its figures; on
-the working tree of commit 928cc1f (2026-12-23) it gave 205 cells, no
-detailed-routing violation, setup slack 69.3 and 69.6 ns and hold slack
-0.120 and 0.078 ns at slow and fast, and 0.357 uW of sequencer power at the
-fast corner (the larger of the two; 0.311 uW at slow), in 62 CPU seconds.
+OpenROAD-flow-scripts flow on sg13g2_stdcell (``flow/kpc_seq``), runs the
+kit's KLayout DRC on the final GDS, then times the routed design with OpenSTA
+at the slow and the fast corner, one Liberty at a time, with a 5 % derate.
+The slow corner is extracted with maximum and the fast one with minimum RC.
+The platform's extraction rules are nominal only, so each of their entries is
+scaled by the ratio of the kit's maximum or minimum rule to its nominal one
+(the kit's OpenRCX rules from its Magic extraction). Wire capacitance moves by
+about 13 %, and via resistance stays nominal because neither rule set holds
+it. The flow bench of CI prints the router's violations and the DRC's markers
+and judges their sum.
+
+The DRC runs the kit's main, antenna, density and extra-rules decks on one
+thread. The minimum-density rules (AFil.g, AFil.g2, GFil.g, M1.j to M5.j,
+TM1.c, TM2.c, M1Fil.h to M5Fil.h) are not counted, because the chip's fill
+meets them and their 800 um window is larger than the 121 um block; the
+script prints how many it left out. On a copy of the GDS with two Metal2
+faults drawn in, the deck reported M2.a and M2.b and the script counted both
+(run by hand on 2026-12-24, not part of CI).
 
 .. list-table::
    :header-rows: 1
@@ -776,15 +787,16 @@ fast corner (the larger of the two; 0.311 uW at slow), in 62 CPU seconds.
      - The design's own track script: 0.48 um in x and 0.42 um in y on
        Metal1 to Metal5, with a global-routing layer adjustment of 0.3.
 
-The strobe clocks only the trip register, so it is constrained as a clock
-of the CLK period that rises 480 ns after CLK falls. TRIP from the
+CLK is constrained as the benches drive it, 10 us with 1 us high. The
+strobe clocks only the trip register, so it is constrained as a clock of the
+CLK period that rises 480 ns after CLK falls. TRIP from the
 comparator's latch is timed from 355 to 410 ns after CLK falls (LATCH and
 its decision), which leaves about 70 ns before the strobe at tt; both come
 from the same delay line, so they track over the corners, but that margin
 was not checked at the corners. EN, VDD good and the missing-clock flag
 clear the reset synchroniser asynchronously and are timed against CLK here.
-The detailed router skips the LEF58 enclosure rules of the via layers, so
-its count of violations does not cover them.
+The detailed router skips the LEF58 enclosure rules of the via layers,
+which is why the KLayout DRC runs on the final GDS.
 
 
 6. Real-number model

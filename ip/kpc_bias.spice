@@ -49,7 +49,7 @@ XCLC VLCM VSS cap_cmim w=36.5u l=36.5u
 * pull-down against its load, with the NMOS favoured several times more. VDD
 * good is then seen about 0.1 V below the VDD at which a shifter with a high
 * input flips against CLRH, at every process, temperature and VDDH crossing.
-* A short NMOS tracks the shifter over temperature, where a 4 um one did not.
+* The NMOS is short so that it tracks the shifter over temperature.
 * CLRH holds every level shifter open and VGOOD holds the sequencer in reset.
 XMG1 vgd  VDD  VSS  VSS  sg13_hv_nmos w=0.45u l=1u
 XMG2A vgd  VSS  g1   VDDH sg13_hv_pmos w=0.3u l=10u
@@ -60,8 +60,8 @@ XMG2E g4   VSS  g5   VDDH sg13_hv_pmos w=0.3u l=10u
 XMG2F g5   VSS  g6   VDDH sg13_hv_pmos w=0.3u l=10u
 XMG2G g6   VSS  g7   VDDH sg13_hv_pmos w=0.3u l=10u
 XMG2H g7   VSS  VDDH VDDH sg13_hv_pmos w=0.3u l=10u
-* Both caps hold the clear up while VDDH ramps. The pull-up alone lets vgd lag
-* the ramp, and the chain then reported VDD good until VDDH passed 1.1 V.
+* Both caps hold the clear up while VDDH ramps, which the slow pull-up alone
+* cannot.
 XCGD vgd  VDDH cap_cmim w=10u l=10u
 XCCL CLRH VDDH cap_cmim w=20u l=20u
 XMG3 vgb  vgd  VDDH VDDH sg13_hv_pmos w=1u  l=0.45u

@@ -55,15 +55,13 @@ XMDB VSS VLCM tpb VDD sg13_lv_pmos w=2u l=0.5u
 XIL latb LATCH VDD VSS sg13g2_inv_2
 
 * Precharge is released about 0.3 ns after the tail turns on, and starts
-* with the tail turning off. The input pair draws its channel charge from
-* its drains, which dipped 0.3 V below VSS when both edges came together.
+* with the tail turning off, so the input pair never draws its channel
+* charge from its drains below VSS.
 XDL latd latb      VDD VSS sg13g2_dlygate4sd1_1
 XOR rstb latb latd VDD VSS sg13g2_or2_2
 
-* A weak tail keeps the input pair in weak inversion for about 10 ns of
-* integration and slows the tail step that kicks both top plates. With the
-* first tail (4u/0.13u) the latch pair's mismatch and the kick recovering
-* through S_2 gave sigma 3.35 mV at ff_hot.
+* weak tail: about 10 ns of integration in weak inversion, slow kick on
+* the top plates
 XMT  tail latb VDD  VDD sg13_lv_pmos w=1u  l=0.5u
 
 * input pair, four 4u/1u fingers a side for the common-centroid row
@@ -92,17 +90,15 @@ XMPXB xb   rstb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMPOA outa rstb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMPOB outb rstb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* output equaliser
-* The falling output kicked the other one 0.12 V below VSS through the
-* latch gates at the start of precharge.
+* output equaliser, so neither output is kicked below VSS through the latch
+* gates when precharge starts
 XMEQ  outa rstb outb VSS sg13_lv_nmos w=1u l=0.13u
 
 * ---------------------------------------------------------------------------
 * SR latch
 * ---------------------------------------------------------------------------
-* Inverters give both outputs the same load in either state of the latch.
-* A NOR latch on the outputs loaded them by its state, and the trip point
-* moved 0.9 mV with the previous decision at ff_hot.
+* Inverters load both outputs equally in either state of the latch, so the
+* trip point does not follow the previous decision.
 XIA  sna   outa VDD VSS sg13g2_inv_1
 XIB  snb   outb VDD VSS sg13g2_inv_1
 XNDA TRIP  snb  tripb VDD VSS sg13g2_nand2_1

@@ -3,10 +3,9 @@
 * ============================================================================
 .subckt kpc_cref VSS VTH VCM VTHF VCMF
 
-* VTH and VCM reach S_2 through equal RC filters (50 kohm, 2 pF). The
-* StrongARM kicks both top plates by about 0.1 V when LATCH rises, and the
-* bare pins let the bottom plates recover through 1 kohm on one side and
-* 10 ohm on the other, a 7 mV systematic offset. Near the trip point the
+* VTH and VCM reach S_2 through equal RC filters (50 kohm, 2 pF), so the
+* StrongARM's 0.1 V kick on both top plates recovers through equal
+* impedances whatever the pins' source impedances. Near the trip point the
 * bottom-plate step is close to zero, so incomplete filter settling there
 * is a gain error and not an offset.
 XRFA VTH  VTHF VSS rhigh    w=0.5u  l=18.4u

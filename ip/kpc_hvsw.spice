@@ -1,7 +1,7 @@
 * ============================================================================
 * kpc_hvsw.spice    electrode switch bank and hold capacitor
 * ============================================================================
-.subckt kpc_hvsw VDDH VSS WE RE VCM OTA VH ND NDB SREG SREGB SRECM SRECMB SLIN SLINB SH SHB SIDLE
+.subckt kpc_hvsw VDDH VSS WE RE VCM OTA VH ND NDB SREG SREGB SRECM SRECMB SLIN SLINB SH SHB SIDLE CC
 
 * slewing pull-down ND
 * 40 um gives about 40 ohm at ss_cold, well inside the 100 ohm budget
@@ -23,6 +23,12 @@ XMIDL WE SIDLE VCM VSS sg13_hv_nmos w=60u l=0.45u ng=12
 * clamp output switch S_LIN
 XMLIN OTA SLIN WE VSS sg13_hv_nmos w=6u l=0.45u ng=2
 
+* return of the OTA's compensation capacitor, switched with S_LIN
+* Both ends sit within millivolts of VCM in CLAMP, so the changeover barely
+* kicks x. About 4 kohm puts the zero with 1.35 pF far above the crossing.
+XMCCW CC SLIN  WE  VSS sg13_hv_nmos w=1u l=0.45u
+XMCCV CC SLINB VCM VSS sg13_hv_nmos w=1u l=0.45u
+
 * hold switch S_H and half-size dummy
 * The dummy takes back half of the channel charge, so C_H keeps its sample.
 XMSH  WE SH VH VSS sg13_hv_nmos w=1u l=0.45u
@@ -36,4 +42,5 @@ CWWE WE  VSS 50f
 CWRE RE  VSS 50f
 CWVH VH  VSS 10f
 CWOT OTA VSS 20f
+CWCC CC  VSS 5f
 .ends kpc_hvsw

@@ -1,7 +1,7 @@
 * ============================================================================
 * kpc_ota.spice    clamp OTA, sink current set by held error
 * ============================================================================
-.subckt kpc_ota VDDH VSS INP INN OUT IBN ENH ENHB
+.subckt kpc_ota VDDH VSS INP INN OUT IBN ENH ENHB CC
 
 * ---------------------------------------------------------------------------
 * bias stack
@@ -36,21 +36,19 @@ XMN4  x    d1   VSS  VSS  sg13_hv_nmos w=4u l=10u
 * near gm1*R1/2. rppd keeps the corner spread of G inside 2 to 6.8 mS.
 XR1   x    d1   VSS  rppd w=0.5u l=107.5u b=15
 
-* compensation, 1.35 pF
-* Returned to VSS, not to OUT, for the same reason as the length of XMN5. The
-* value puts the continuous loop crossing near 1.5 MHz, below the pole of S_H
-* and C_H. A larger capacitor slows x enough that the sampled clamp overshoots
-* at ss_cold.
-XCC   x    VSS  cap_cmim w=30u l=30u
+* Miller compensation, 1.35 pF
+* CC is returned by the switch bank: to WE while S_LIN is closed, to VCM
+* otherwise, so the ND edges of SLEW never reach x. The value puts the loop
+* crossing near 1.5 MHz, below the pole of S_H and C_H.
+XCC   x    CC   cap_cmim w=30u l=30u
 
 * ---------------------------------------------------------------------------
 * class-A output
 * ---------------------------------------------------------------------------
 * sink, W/L of 14.35 mirror loads
-* L is 2 um rather than 10 um because OUT falls to VSS while S_LIN is open,
-* and the triode gate-drain charge returns to x at every S_LIN closure. With
-* a 10 um device the sink current at a 3.7 mV held error started near 60 uA
-* instead of 13 uA. The 0.35 unit above 14 trims the systematic offset at tt.
+* OUT falls to VSS while S_LIN is open, and the triode gate-drain charge
+* returns to x at every S_LIN closure, so L is short. The 0.35 unit above 14
+* trims the systematic offset at tt.
 XMN5  OUT  x    VSS  VSS  sg13_hv_nmos w=11.48u l=2u ng=4
 
 * cascoded source, 14 units, 40 uA at tt and 32 uA at ss_cold

@@ -70,7 +70,7 @@ module kpc_model (
   // sequencer and phases
   // ---------------------------------------------------------------------------
   logic       strobe, clki, nd_on, lin_on, trip_in;
-  logic       re_vss, re_vcm, slew_en, clamp_en, cmp_en, hold_en, we_vcm;
+  logic       re_vss, re_vcm, slew_en, clamp_en, cmp_en, hold_en, we_vcm, ref_en, ref_on;
   logic [6:0] cell_on;
 
   kpc_seq u_seq (
@@ -94,7 +94,8 @@ module kpc_model (
     .hold_en  (hold_en),
     .trip     (trip),
     .busy     (busy),
-    .we_vcm   (we_vcm)
+    .we_vcm   (we_vcm),
+    .ref_en   (ref_en)
   );
 
   kpc_phases_model u_phases (
@@ -119,11 +120,13 @@ module kpc_model (
   assign s_idle = vgood & (we_vcm | (passive & hold_en));
   assign nd     = vgood & nd_on & ~passive;
   assign s_lin  = vgood & lin_on & ~passive;
+  assign ref_on = vgood & ref_en;
 
-  // IDAC: three cells of 16 LSB and four binary cells
+  // IDAC: three cells of 16 LSB and four binary cells, no current without
+  // the reference
   real i_idac;
-  always @* i_idac = i_lsb * real'(16 * $countones(cells[6:4]) + 8 * cells[3] + 4 * cells[2]
-                                   + 2 * cells[1] + cells[0]);
+  always @* i_idac = ref_on ? i_lsb * real'(16 * $countones(cells[6:4]) + 8 * cells[3]
+                                            + 4 * cells[2] + 2 * cells[1] + cells[0]) : 0.0;
 
   // ---------------------------------------------------------------------------
   // sampling instant: comparator and held error

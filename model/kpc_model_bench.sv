@@ -2,7 +2,7 @@
 // kpc_model_bench.sv    the channel bench's sequence on the model
 // ============================================================================
 // CLK and START as in the channel benches: 100 kHz, high for the first 1 us
-// of each period from 10 us, START high from 45 us to 55 us. Plusargs:
+// of each period from 10 us, START high from 35 us to 45 us. Plusargs:
 //   +passive            passive recharge in place of active recovery
 //   +record=FILE        V_C, WE - RE, recovery and TRIP every 100 ns, each
 //                       after its time, as ngspice's wrdata writes them
@@ -60,7 +60,7 @@ module kpc_model_bench;
   // pulses
   // ---------------------------------------------------------------------------
   initial begin
-    #45000;
+    #35000;
     for (int k = 0; k < cycles; k++) begin
       if (levels) $fdisplay(levels, "%0d %.9e", k, dut.u_load.vc_now());
       start = 1'b1;

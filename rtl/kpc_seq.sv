@@ -22,11 +22,13 @@ module kpc_seq (
   output logic       hold_en,
   output logic       trip,
   output logic       busy,
-  output logic       we_vcm
+  output logic       we_vcm,
+  output logic       ref_en
 );
 
   typedef enum logic [2:0] {
     IDLE  = 3'd0,
+    PREP  = 3'd5,
     STIM  = 3'd1,
     GAP   = 3'd2,
     SLEW  = 3'd3,
@@ -72,9 +74,13 @@ module kpc_seq (
       case (state)
         IDLE:
           if (start) begin
-            state <= STIM;
+            state <= PREP;
             count <= 7'd1;
           end
+        PREP: begin
+          state <= STIM;
+          count <= 7'd1;
+        end
         STIM:
           if (count >= stim_len) begin
             state <= GAP;
@@ -107,10 +113,10 @@ module kpc_seq (
   // ---------------------------------------------------------------------------
   // Clocked by the strobe after LATCH, so SLEW hands over to CLAMP within the
   // same period, before the drive window opens. The strobe runs only in SLEW,
-  // so the register is cleared from the CLK domain when STIM begins; otherwise
+  // so the register is cleared from the CLK domain when PREP begins; otherwise
   // every pulse after the first would skip slewing.
   // START is asynchronous at the pin, so an edge inside the setup window can
-  // enter STIM with the first clear missed. The second clear repeats it from a
+  // enter PREP with the first clear missed. The second clear repeats it from a
   // registered copy of STIM, a flop output that cannot glitch on SLEW to CLAMP.
   logic stim_q;
 
@@ -135,7 +141,7 @@ module kpc_seq (
   // ---------------------------------------------------------------------------
   assign re_vss   = en & ((state == STIM) | (state == GAP));
   // EN low resets to IDLE, so OFF shorts both electrodes to VCM like IDLE
-  assign re_vcm   = (state == IDLE) | recovering;
+  assign re_vcm   = (state == IDLE) | (state == PREP) | recovering;
   assign cell_on  = (state == STIM) ? {code[5] & code[4], code[5], code[5] | code[4], code[3:0]} : 7'd0;
   assign slew_en  = (state == SLEW) & ~trip_q;
   assign clamp_en = (state == CLAMP) | ((state == SLEW) & trip_q);
@@ -143,6 +149,8 @@ module kpc_seq (
   assign hold_en  = recovering;
   assign trip     = trip_q;
   assign busy     = (state != IDLE);
-  assign we_vcm   = (state == IDLE);
+  assign we_vcm   = (state == IDLE) | (state == PREP);
+  // IDAC reference, one period ahead of the first cell
+  assign ref_en   = (state == PREP) | (state == STIM);
 
 endmodule

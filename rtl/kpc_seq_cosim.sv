@@ -5,7 +5,7 @@
 // vector. d_cosim lists each vector from its most significant bit down.
 module kpc_seq_cosim (
   input  logic [31:0] din,
-  output logic [15:0] dout
+  output logic [16:0] dout
 );
 
   kpc_seq u_seq (
@@ -29,7 +29,8 @@ module kpc_seq_cosim (
     .hold_en  (dout[12]),
     .trip     (dout[13]),
     .busy     (dout[14]),
-    .we_vcm   (dout[15])
+    .we_vcm   (dout[15]),
+    .ref_en   (dout[16])
   );
 
 endmodule

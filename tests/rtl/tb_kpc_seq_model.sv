@@ -4,7 +4,8 @@
 `timescale 1ns/1ps
 module tb_kpc_seq_model;
 
-  localparam logic [2:0] IDLE = 3'd0, STIM = 3'd1, GAP = 3'd2, SLEW = 3'd3, CLAMP = 3'd4;
+  localparam logic [2:0] IDLE = 3'd0, STIM = 3'd1, GAP = 3'd2, SLEW = 3'd3, CLAMP = 3'd4,
+                         PREP = 3'd5;
   localparam int         LOG_SIZE = 4096;
 
   logic       clk = 1'b0, en = 1'b1, vgood = 1'b0, start = 1'b0, passive = 1'b0;
@@ -27,11 +28,11 @@ module tb_kpc_seq_model;
                  REACHED = 19, RESIDUAL_600 = 20, RESIDUAL_END = 21, LEVEL_BEFORE = 22,
                  FINISHED = 23, REG_RECM = 24, ND_LIN = 25, IDLE_DRIVE = 26, CELL_OUTSIDE = 27,
                  ND_TRIP = 28, VDD_SWITCH = 29, EN_SWITCH = 30, UNKNOWN = 31, TIMER_QUIET = 32,
-                 KINDS = 33;
+                 REF_WINDOW = 33, CELL_REF = 34, KINDS = 35;
 
   string check_name [KINDS] = '{
     "power-up in IDLE with both electrodes on VCM",
-    "phase order and lengths (STIM, GAP, recovery = NSTIM, NGAP, NREC, 0 read as 1)",
+    "phase order and lengths (PREP, STIM, GAP, recovery = 1, NSTIM, NGAP, NREC, 0 read as 1)",
     "TRIP never rises before recovery",
     "TRIP low through GAP",
     "tripping period hands over to S_LIN before its drive window, never ND",
@@ -62,7 +63,9 @@ module tb_kpc_seq_model;
     "never a switch closed while VDD is not good",
     "with EN low exactly S_IDLE and S_RECM closed",
     "never an unknown switch drive",
-    "missing-clock timer quiet while CLK runs"
+    "missing-clock timer quiet while CLK runs",
+    "IDAC reference on in PREP and STIM, off in every other period",
+    "never an IDAC cell without its reference"
   };
 
   integer check_runs [KINDS];
@@ -89,6 +92,7 @@ module tb_kpc_seq_model;
   function automatic string state_name(input logic [2:0] state);
     case (state)
       IDLE:    return "IDLE";
+      PREP:    return "PREP";
       STIM:    return "STIM";
       GAP:     return "GAP";
       SLEW:    return "SLEW";
@@ -127,7 +131,7 @@ module tb_kpc_seq_model;
                               s_idle, nd, s_lin));
   endtask
 
-  always @(cells, s_reg, s_recm, s_idle, nd, s_lin, trip, dut.u_seq.state) begin
+  always @(cells, s_reg, s_recm, s_idle, nd, s_lin, trip, dut.ref_on, dut.u_seq.state) begin
     #0.001;
     switch_events++;
     rule(REG_RECM, !(s_reg && s_recm));
@@ -138,6 +142,7 @@ module tb_kpc_seq_model;
     rule(VDD_SWITCH, vgood || !(s_reg || s_recm || s_idle || nd || s_lin || cells != 7'd0));
     rule(EN_SWITCH, !vgood || en || (s_idle && s_recm && !s_reg && !nd && !s_lin && cells == 7'd0));
     rule(UNKNOWN, (^{cells, s_reg, s_recm, s_idle, nd, s_lin}) !== 1'bx);
+    rule(CELL_REF, cells == 7'd0 || dut.ref_on === 1'b1);
   end
 
   always @(posedge clk_lost)
@@ -153,11 +158,12 @@ module tb_kpc_seq_model;
   bit         log_nd        [LOG_SIZE];
   bit         log_lin       [LOG_SIZE];
   bit         log_trip_rose [LOG_SIZE];
+  bit         log_ref       [LOG_SIZE];
   integer     log_count = 0;
   bit         logging = 1'b0;
 
   logic [2:0] period_state;
-  bit         period_trip, nd_seen, lin_seen, trip_rose;
+  bit         period_trip, period_ref, nd_seen, lin_seen, trip_rose;
 
   always @(posedge clk) begin
     if (logging && log_count < LOG_SIZE) begin
@@ -166,6 +172,7 @@ module tb_kpc_seq_model;
       log_nd[log_count]        = nd_seen;
       log_lin[log_count]       = lin_seen;
       log_trip_rose[log_count] = trip_rose;
+      log_ref[log_count]       = period_ref;
       log_count++;
     end
     nd_seen   = 1'b0;
@@ -174,6 +181,7 @@ module tb_kpc_seq_model;
     #1;
     period_state = dut.u_seq.state;
     period_trip  = trip;
+    period_ref   = dut.ref_on;
   end
 
   always @(posedge nd)    nd_seen   = 1'b1;
@@ -228,7 +236,7 @@ module tb_kpc_seq_model;
   endtask
 
   function automatic integer sequence_periods();
-    return length(nstim) + length(ngap) + length(nrec) + 8;
+    return 1 + length(nstim) + length(ngap) + length(nrec) + 8;
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -242,33 +250,42 @@ module tb_kpc_seq_model;
   task automatic check_sequence(input string where, input integer first, input integer last,
                                 input bit complete, input integer trip_expect,
                                 input integer slews_min, output bit phases_ok);
-    integer p, n_stim, n_gap, n_rec, rec_first, k_trip, slews;
-    bit     windows_ok, gap_ok, outside_ok;
+    integer p, n_prep, n_stim, n_gap, n_rec, rec_first, k_trip, slews;
+    bit     windows_ok, gap_ok, outside_ok, ref_ok;
     string  ending;
 
     // phase lengths
     p = first;
+    n_prep = 0;
     n_stim = 0;
     n_gap  = 0;
     n_rec  = 0;
+    while (p < last && log_state[p] == PREP) begin n_prep++; p++; end
     while (p < last && log_state[p] == STIM) begin n_stim++; p++; end
     while (p < last && log_state[p] == GAP)  begin n_gap++;  p++; end
     rec_first = p;
     while (p < last && (log_state[p] == SLEW || log_state[p] == CLAMP)) begin n_rec++; p++; end
     if (complete) ending = "then IDLE";
     else          ending = "and no return to IDLE";
-    phases_ok = complete && p == last && n_stim == length(nstim) && n_gap == length(ngap)
-                && n_rec == length(nrec);
+    phases_ok = complete && p == last && n_prep == 1 && n_stim == length(nstim)
+                && n_gap == length(ngap) && n_rec == length(nrec);
     check(PHASES, phases_ok,
-          $sformatf("%s: STIM %0d, GAP %0d, recovery %0d periods %s, not %0d, %0d, %0d", where,
-                    n_stim, n_gap, n_rec, ending, length(nstim), length(ngap), length(nrec)));
+          $sformatf("%s: PREP %0d, STIM %0d, GAP %0d, recovery %0d periods %s, not 1, %0d, %0d, %0d",
+                    where, n_prep, n_stim, n_gap, n_rec, ending, length(nstim), length(ngap),
+                    length(nrec)));
+
+    // reference window
+    ref_ok = 1'b1;
+    for (int i = first; i < last; i++)
+      ref_ok &= log_ref[i] == (log_state[i] == PREP || log_state[i] == STIM);
+    check(REF_WINDOW, ref_ok, where);
 
     // TRIP before recovery
     outside_ok = 1'b1;
     for (int i = first; i < rec_first; i++) outside_ok &= !log_trip_rose[i];
     check(TRIP_OUTSIDE, outside_ok, where);
     gap_ok = 1'b1;
-    for (int i = first + n_stim; i < rec_first; i++) gap_ok &= !log_trip[i];
+    for (int i = first + n_prep + n_stim; i < rec_first; i++) gap_ok &= !log_trip[i];
     check(TRIP_IN_GAP, gap_ok, where);
 
     // recovery windows
@@ -371,8 +388,13 @@ module tb_kpc_seq_model;
     end
     check(REACHED, dut.u_seq.state == target,
           $sformatf("%s: in %s instead", where, state_name(dut.u_seq.state)));
-    @(negedge clk);
-    #600;
+
+    // PREP lasts one period and is entered 2 us before pulse_start returns,
+    // so its fault goes in at once.
+    if (target != PREP) begin
+      @(negedge clk);
+      #600;
+    end
   endtask
 
   function automatic bit off_safe();
@@ -438,7 +460,7 @@ module tb_kpc_seq_model;
       @(posedge clk);
       last_edge = $realtime;
       #2;
-      check(REACHED, dut.u_seq.state == target,
+      check(REACHED, dut.u_seq.state == ((target == PREP) ? STIM : target),
             $sformatf("%s: in %s after the last edge", where, state_name(dut.u_seq.state)));
     end
 
@@ -589,6 +611,7 @@ module tb_kpc_seq_model;
       set_pulse(value, 1, 1, 1);
       dut.u_load.preset(0.0);
       pulse_start();
+      @(posedge clk);
       #1000;
       decoded = {code[5] & code[4], code[5], code[5] | code[4], code[3:0]};
       current = dut.i_idac;
@@ -635,7 +658,7 @@ module tb_kpc_seq_model;
     log_begin();
     @(negedge clk);
     #8000 start = 1'b1;
-    repeat (2 * (length(nstim) + length(ngap) + length(nrec) + 1) + 2) @(posedge clk);
+    repeat (2 * (1 + length(nstim) + length(ngap) + length(nrec) + 1) + 2) @(posedge clk);
     #3000 start = 1'b0;
     wait_done(sequence_periods());
     analyse("START held high", 1, 1, count, good, idle_min, idle_max);
@@ -662,9 +685,9 @@ module tb_kpc_seq_model;
     check(START_IGNORED, count == 1 && good == 1, $sformatf("%0d sequences, %0d complete", count, good));
 
     // EN low, VDD not good and a lost clock in every state
-    for (int state = IDLE; state <= CLAMP; state++) en_low_in(state);
-    for (int state = IDLE; state <= CLAMP; state++) vdd_low_in(state);
-    for (int state = IDLE; state <= CLAMP; state++) begin
+    for (int state = IDLE; state <= PREP; state++) en_low_in(state);
+    for (int state = IDLE; state <= PREP; state++) vdd_low_in(state);
+    for (int state = IDLE; state <= PREP; state++) begin
       clock_stop_in(state, 1'b0);
       clock_stop_in(state, 1'b1);
     end

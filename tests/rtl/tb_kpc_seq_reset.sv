@@ -7,7 +7,7 @@ module tb_kpc_seq_reset;
   logic       clk = 1'b0, strobe = 1'b0, en, vgood, clk_lost, start, trip_in;
   logic [5:0] code = 6'd13, nstim = 6'd3, ngap = 6'd2;
   logic [6:0] nrec = 7'd8;
-  logic       re_vss, re_vcm, slew_en, clamp_en, cmp_en, hold_en, trip, busy, we_vcm;
+  logic       re_vss, re_vcm, slew_en, clamp_en, cmp_en, hold_en, trip, busy, we_vcm, ref_en;
   logic [6:0] cell_on;
   integer     unknown = 0, failures = 0, pulse_failures = 0;
 
@@ -15,9 +15,9 @@ module tb_kpc_seq_reset;
 
   // every output, with its name
   task automatic check_known(input string where);
-    logic [15:0] outputs;
-    outputs = {re_vss, re_vcm, cell_on, slew_en, clamp_en, cmp_en, hold_en, trip, busy, we_vcm};
-    for (int i = 0; i < 16; i++)
+    logic [16:0] outputs;
+    outputs = {ref_en, re_vss, re_vcm, cell_on, slew_en, clamp_en, cmp_en, hold_en, trip, busy, we_vcm};
+    for (int i = 0; i < 17; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown++;
         $display("unknown output bit %0d %s", i, where);
@@ -62,7 +62,7 @@ module tb_kpc_seq_reset;
     if (clamp_en === 1'b1) clamp_windows++;
   end
 
-  // With the first clear missed, TRIP may stay high for the first STIM period.
+  // With the first clear missed, TRIP may stay high for the PREP period.
   task automatic run_pulse(input integer number, input bit first_clear);
     strobes = 0;
     slew_windows = 0;
@@ -72,13 +72,30 @@ module tb_kpc_seq_reset;
     #1;
     if (first_clear && trip !== 1'b0) begin
       pulse_failures++;
-      $display("FAIL pulse %0d: TRIP still high in STIM", number);
+      $display("FAIL pulse %0d: TRIP still high in PREP", number);
     end
+
+    // PREP: reference on one period ahead, electrodes still on VCM
+    if (dut.state !== dut.PREP || ref_en !== 1'b1 || cell_on !== 7'd0
+        || we_vcm !== 1'b1 || re_vcm !== 1'b1 || re_vss !== 1'b0) begin
+      pulse_failures++;
+      $display("FAIL pulse %0d: PREP not entered with the reference on", number);
+    end
+    @(posedge clk) #1;
+    if (dut.state !== dut.STIM || ref_en !== 1'b1 || cell_on === 7'd0 || we_vcm !== 1'b0) begin
+      pulse_failures++;
+      $display("FAIL pulse %0d: STIM not one period after PREP", number);
+    end
+
     wait (dut.state == dut.GAP);
     #1;
     if (trip !== 1'b0) begin
       pulse_failures++;
       $display("FAIL pulse %0d: TRIP still high in GAP", number);
+    end
+    if (ref_en !== 1'b0) begin
+      pulse_failures++;
+      $display("FAIL pulse %0d: reference still on in GAP", number);
     end
     wait (busy === 1'b0);
     #1;
@@ -113,7 +130,7 @@ module tb_kpc_seq_reset;
     #100;
     check_known("after reset");
     expect_safe("after reset");
-    if (re_vcm !== 1'b1 || busy !== 1'b0 || we_vcm !== 1'b1) begin
+    if (re_vcm !== 1'b1 || busy !== 1'b0 || we_vcm !== 1'b1 || ref_en !== 1'b0) begin
       failures++;
       $display("FAIL after reset: not in IDLE");
     end
@@ -123,7 +140,7 @@ module tb_kpc_seq_reset;
     repeat (2) @(posedge clk);
     run_pulse(2, 1'b1);
 
-    // A START edge inside the setup window can enter STIM with the first
+    // A START edge inside the setup window can enter PREP with the first
     // clear missed; the registered STIM clear must still empty the register.
     repeat (2) @(posedge clk);
     force dut.trip_clear = 1'b0;
@@ -140,9 +157,9 @@ module tb_kpc_seq_reset;
     #1;
     check_known("with EN low");
     expect_safe("with EN low");
-    if (re_vcm !== 1'b1 || we_vcm !== 1'b1) begin
+    if (re_vcm !== 1'b1 || we_vcm !== 1'b1 || ref_en !== 1'b0) begin
       failures++;
-      $display("FAIL with EN low: RE or WE not on VCM");
+      $display("FAIL with EN low: RE or WE not on VCM, or the reference on");
     end
 
     $display("unknown_outputs = %0d", unknown);
