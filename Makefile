@@ -11,7 +11,7 @@ CORNER    ?= tt
 RUN       ?= $(BUILD)/signoff/kakpulseclamp
 JOBS      ?= 2
 
-.PHONY: all cosim gds layout-png doc-plots test test-settle test-mutants test-model-measure test-clock seq-reset seq channel compliance crossings crossings-channel mismatch signoff check clean
+.PHONY: all cosim gds layout-png doc-plots test test-settle test-mutants test-model-measure test-bench-measures test-clock seq-reset seq channel compliance crossings crossings-channel mismatch signoff check clean
 
 all: cosim gds
 
@@ -57,7 +57,7 @@ doc-plots:
 # ---------------------------------------------------------------------------
 # tests
 # ---------------------------------------------------------------------------
-test: test-settle test-mutants test-model-measure seq-reset test-clock
+test: test-settle test-mutants test-model-measure test-bench-measures seq-reset test-clock
 	grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/reset.log
 	grep -q '^reset_failures = 0$$' $(BUILD)/rtl/reset.log
 	grep -q '^pulse_failures = 0$$' $(BUILD)/rtl/reset.log
@@ -77,6 +77,16 @@ test-mutants:
 test-model-measure:
 	tclsh tests/test_model_measure.tcl
 	tclsh tests/mutants.tcl tests/test_model_measure.tcl scripts/model_measure.tcl tests/mutants_model
+
+# the benches' own measures on known inputs, and planted slips in a copy of
+# each measure file
+MEASURES := latch_offset idac_lin loop stopclk clkgen comp_stress powerup
+test-bench-measures:
+	tclsh tests/test_bench_measures.tcl
+	status=0; for bench in $(MEASURES); do \
+	    tclsh tests/mutants.tcl tests/test_bench_measures.tcl benches/$${bench}_measure.inc \
+	        tests/mutants_bench/$$bench || status=1; \
+	done; exit $$status
 
 $(BUILD)/rtl/tb_kpc_seq_reset: rtl/kpc_seq.sv tests/rtl/tb_kpc_seq_reset.sv
 	mkdir -p $(BUILD)/rtl

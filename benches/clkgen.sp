@@ -65,39 +65,6 @@ XL7 vddh vdd 0 linonc clrh linc_h linc_hb kpc_ls
 * ---------------------------------------------------------------------------
 .control
 tran 10n 60u 0 10n
-let half = 0.5*v(vdd)[length(v(vdd))-1]
-meas tran t_phis   trig v(ck) val=$&half fall=2 targ v(phisc) val=$&half fall=2
-meas tran t_s2     trig v(ck) val=$&half fall=2 targ v(s2) val=$&half rise=2
-meas tran t_latch  trig v(ck) val=$&half fall=2 targ v(latch) val=$&half rise=2
-meas tran t_strobe trig v(ck) val=$&half fall=2 targ v(strobe) val=$&half rise=2
-meas tran t_drive  trig v(ck) val=$&half fall=2 targ v(ndon) val=$&half rise=2
-meas tran t_ndoff  trig v(ck) val=$&half rise=3 targ v(ndon) val=$&half fall=2
-meas tran t_phon   trig v(ck) val=$&half rise=3 targ v(phisc) val=$&half rise=3
-meas tran t_phsh   trig v(ck) val=$&half fall=2 targ v(phishc) val=$&half fall=2
-meas tran t_lin    trig v(ck) val=$&half fall=2 targ v(linonc) val=$&half rise=2
-meas tran t_linoff trig v(ck) val=$&half rise=3 targ v(linonc) val=$&half fall=2
-meas tran t_shon   trig v(ck) val=$&half rise=3 targ v(phishc) val=$&half rise=3
-meas tran t_last   when v(ck)={vdd/2} fall=3
-meas tran t_lost   when v(clklost)=$&half rise=1 td=$&t_last
-* timer recharge levels (TA at the end of a high phase, TB at the end of a low
-* phase) and the NAND threshold on TA once the clock has stopped low
-meas tran t_rise   when v(ck)={vdd/2} rise=3
-meas tran v_rise   find v(xc.tmra) at=$&t_last
-meas tran v_fall   find v(xc.tmrb) at=$&t_rise
-meas tran v_trip   find v(xc.tmra) when v(xc.lost)=$&half rise=1 td=$&t_last
-let phis_ns = t_phis*1e9
-let s2_ns = t_s2*1e9
-let latch_ns = t_latch*1e9
-let strobe_ns = t_strobe*1e9
-let drive_ns = t_drive*1e9
-let lin_ns = t_lin*1e9
-let nonoverlap_ns = min(min(t_s2 - t_phis, t_phon - t_ndoff), min(t_lin - t_phsh, t_shon - t_linoff))*1e9
-let lost_us = (t_lost - t_last)*1e6
-let vdd_final = v(vdd)[length(v(vdd))-1]
-let recharge_rise_pct = 100*v_rise/vdd_final
-let recharge_fall_pct = 100*v_fall/vdd_final
-let trip_pct = 100*v_trip/vdd_final
-print phis_ns s2_ns latch_ns strobe_ns drive_ns lin_ns nonoverlap_ns lost_us
-print recharge_rise_pct recharge_fall_pct trip_pct
+.include clkgen_measure.inc
 .endc
 .end

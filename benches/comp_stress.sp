@@ -55,34 +55,9 @@ XDUT  vddh vdd 0 we re vthf vcmf vlcm phis phisb s2 s2b rstt latch trip kpc_comp
 * ---------------------------------------------------------------------------
 * run and figures
 * ---------------------------------------------------------------------------
-* Three periods. Every pair of terminals of the thin devices that the top
-* plates reach is checked: reset switches, clamps and the input pair.
+* three sampling periods
 .control
 tran 1n 30u 0 2n
-let supply = v(vdd)[length(v(vdd))-1]
-let tpa = v(xdut.tpa)
-let tpb = v(xdut.tpb)
-let s1 = vecmax(abs(tpa - v(vlcm)))
-let s2 = vecmax(abs(tpa - v(rstt)))
-let s3 = vecmax(abs(tpa - v(vdd)))
-let s4 = vecmax(abs(tpa))
-let s5 = vecmax(abs(tpa - v(xdut.xa)))
-let s6 = vecmax(abs(tpa - v(xdut.tail)))
-let s7 = vecmax(abs(tpb - v(vlcm)))
-let s8 = vecmax(abs(tpb - v(rstt)))
-let s9 = vecmax(abs(tpb - v(vdd)))
-let s10 = vecmax(abs(tpb))
-let s11 = vecmax(abs(tpb - v(xdut.xb)))
-let s12 = vecmax(abs(tpb - v(xdut.tail)))
-let stress_max_v = 0
-foreach pair s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12
-  if $pair gt stress_max_v
-    let stress_max_v = $pair
-  end
-end
-let stress_margin_mv = (1.1*supply - stress_max_v)*1e3
-let top_min_v = vecmin(tpa)
-let top_max_v = vecmax(tpa)
-print stress_max_v stress_margin_mv top_min_v top_max_v
+.include comp_stress_measure.inc
 .endc
 .end

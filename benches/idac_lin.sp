@@ -76,25 +76,7 @@ while code lt 64
   let code = code + 1
 end
 
-* end-point line
-let lsb = (current[63] - current[0]) / 63
-let step = current[1,63] - current[0,62]
-let dnl = step / lsb - 1
-let inl = (current - current[0]) / lsb - vector(64)
-wrdata idac_lin.dat dnl vs vector(63)+1 inl vs vector(64)
-let dnl_lsb = vecmax(abs(dnl))
-let inl_lsb = vecmax(abs(inl))
-let lsb_ua = lsb * 1e6
-let zero_ua = current[0] * 1e6
-
-if (done lt 64) or (lsb_ua lt 5)
-  echo "Error: idac_lin ran $&done of 64 codes"
-else
-  echo "dnl_lsb = $&dnl_lsb"
-  echo "inl_lsb = $&inl_lsb"
-  echo "lsb_ua = $&lsb_ua"
-  echo "zero_ua = $&zero_ua"
-end
+.include idac_lin_measure.inc
 .endc
 
 .end

@@ -94,19 +94,7 @@ print ugf_khz
 * ---------------------------------------------------------------------------
 * sampled clamp pole
 * ---------------------------------------------------------------------------
-* Held errors are read at 1.2 us, after S_H has opened. The pole is the ratio
-* of the summed increments over periods 2 to 4 to those over periods 1 to 3,
-* so a standing residual does not bias it and the periods that have already
-* settled to it carry little weight.
 tran 10n 42u 0 20n
-let err = v(bvh)-v(vcm)
-meas tran e1 find err at=1.2u
-meas tran e2 find err at=11.2u
-meas tran e4 find err at=31.2u
-meas tran e5 find err at=41.2u
-let clamp_pole = (e5-e2)/(e4-e1)
-let held_mv = 1000*e5
-print clamp_pole
-print held_mv
+.include loop_measure.inc
 .endc
 .end

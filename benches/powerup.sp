@@ -60,50 +60,6 @@ save vddh vdd vqwe#branch xdut.clrh
 + xdut.on0 xdut.on1 xdut.on2 xdut.on3 xdut.on4 xdut.on5 xdut.on6
 + xdut.onb0 xdut.onb1 xdut.onb2 xdut.onb3 xdut.onb4 xdut.onb5 xdut.onb6
 tran 20n 110u 0 200n
-
-* end of the clear, after VDDH is up
-meas tran vddh_up find v(vddh) at=20u
-let half = vddh_up/2
-meas tran t_good when v(xdut.clrh)=$&half fall=1 td=20u
-meas tran vgood_v find v(vdd) at=t_good
-
-* gate drive of every electrode switch, PMOS switches as VDDH less the gate
-let g = v(xdut.nd_h)
-let g = (g + v(xdut.sreg_h) + abs(g - v(xdut.sreg_h)))/2
-let g = (g + v(xdut.srecm_h) + abs(g - v(xdut.srecm_h)))/2
-let g = (g + v(xdut.slin_h) + abs(g - v(xdut.slin_h)))/2
-let g = (g + v(xdut.sidle_h) + abs(g - v(xdut.sidle_h)))/2
-let g = (g + v(xdut.sh_h) + abs(g - v(xdut.sh_h)))/2
-let g = (g + v(xdut.phisc_h) + abs(g - v(xdut.phisc_h)))/2
-let p = v(vddh) - v(xdut.phisc_hb)
-let g = (g + p + abs(g - p))/2
-let g = (g + v(xdut.on0) + abs(g - v(xdut.on0)))/2
-let g = (g + v(xdut.on1) + abs(g - v(xdut.on1)))/2
-let g = (g + v(xdut.on2) + abs(g - v(xdut.on2)))/2
-let g = (g + v(xdut.on3) + abs(g - v(xdut.on3)))/2
-let g = (g + v(xdut.on4) + abs(g - v(xdut.on4)))/2
-let g = (g + v(xdut.on5) + abs(g - v(xdut.on5)))/2
-let g = (g + v(xdut.on6) + abs(g - v(xdut.on6)))/2
-let p = v(vddh) - v(xdut.onb0)
-let g = (g + p + abs(g - p))/2
-let p = v(vddh) - v(xdut.onb1)
-let g = (g + p + abs(g - p))/2
-let p = v(vddh) - v(xdut.onb2)
-let g = (g + p + abs(g - p))/2
-let p = v(vddh) - v(xdut.onb3)
-let g = (g + p + abs(g - p))/2
-let p = v(vddh) - v(xdut.onb4)
-let g = (g + p + abs(g - p))/2
-let p = v(vddh) - v(xdut.onb5)
-let g = (g + p + abs(g - p))/2
-let p = v(vddh) - v(xdut.onb6)
-let g = (g + p + abs(g - p))/2
-meas tran gate_max_v max g from=0 to=$&t_good
-
-* charge into WE
-let iwe = vqwe#branch
-meas tran q_we integ iwe from=0 to=110u
-let q_we_pc = q_we*1e12
-print vgood_v gate_max_v q_we_pc
+.include powerup_measure.inc
 .endc
 .end

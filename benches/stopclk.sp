@@ -23,21 +23,9 @@
 * ---------------------------------------------------------------------------
 * run and figures
 * ---------------------------------------------------------------------------
-* Charge past balance is what the load's 60 nF holds below V_C = 0, in nC.
 .control
 save we re tw tr xdut.hold_en xdut.clklost
 tran 50n 800u 0 1u
-let vc = v(we) - v(tw) + v(tr) - v(re)
-meas tran t0 when v(xdut.hold_en)=0.6 rise=1
-meas tran lost_at when v(xdut.clklost)=0.6 rise=1
-meas tran vc_min min vc from=$&t0 to=800u
-meas tran vc_end avg vc from=790u to=800u
-let q_past_nc = 0
-if vc_min lt 0
-  let q_past_nc = -60*vc_min
-end
-let vc_left_mv = abs(vc_end)*1e3
-let lost_us = (lost_at - t0)*1e6
-print q_past_nc vc_left_mv lost_us
+.include stopclk_measure.inc
 .endc
 .end

@@ -20,13 +20,20 @@ set patch_folder [file normalize [expr {$argc ? $folder : [file join $root $fold
 set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
     [file rootname [file tail $script]]-mutants-[pid]]
 
-# Runs the suite on a copy of the script under scripts/, where the patches
-# expect it, with the patch applied (none for the reference copy), and
-# returns its status and its last line.
+# The copy keeps the script's place in the tree, which the patches name.
+set relative [file join scripts [file tail $script]]
+set parts [file split $script]
+set prefix [llength [file split $root]]
+if {[file join {*}[lrange $parts 0 $prefix-1]] eq $root} {
+    set relative [file join {*}[lrange $parts $prefix end]]
+}
+
+# Runs the suite on a copy of the script with the patch applied (none for
+# the reference copy), and returns its status and its last line.
 proc run_suite {patch} {
     set folder [file join $::work [file rootname [file tail [expr {$patch eq "" ? "reference" : $patch}]]]]
-    set copy [file join $folder scripts [file tail $::script]]
-    file mkdir [file join $folder scripts]
+    set copy [file join $folder $::relative]
+    file mkdir [file dirname $copy]
     file copy $::script $copy
     if {$patch ne ""} {
         if {[catch {exec patch --batch --silent -p1 -d $folder -i $patch 2>@1} message]} {

@@ -179,6 +179,27 @@ check window_pre {[near [figure $figures pre_pulse_mv] 0.4 1e-3]}
 check window_residual_600 {[near [figure $figures residual_600_mv] 2.0 0.01]}
 check window_residual_700 {[near [figure $figures residual_700_mv] 2.0 0.01]}
 
+# A bump inside the period that ends at t0 + 600 us (or 700 us) counts by its
+# share of the period, one in the period that starts there not at all.
+lassign [run_settle [record residual_inside tau 20e-6 offset 2e-3 \
+    bump {592e-6 597e-6 4e-3 692e-6 697e-6 4e-3}]] status figures
+check residual_inside_600 {[near [figure $figures residual_600_mv] 4.0 0.01]}
+check residual_inside_700 {[near [figure $figures residual_700_mv] 4.0 0.01]}
+lassign [run_settle [record residual_after tau 20e-6 offset 2e-3 \
+    bump {602e-6 608e-6 10e-3 702e-6 708e-6 10e-3}]] status figures
+check residual_after_600 {[near [figure $figures residual_600_mv] 2.0 0.01]}
+check residual_after_700 {[near [figure $figures residual_700_mv] 2.0 0.01]}
+
+# The residual is the magnitude of the period's mean error, not the mean of
+# its magnitude: -6 mV for half the period on 2 mV means -1 mV, and 5 mV
+# then -5 mV for 3 us each on 1 mV means 1 mV.
+lassign [run_settle [record residual_signed tau 20e-6 pre 0.4e-3 offset 2e-3 \
+    bump {591e-6 596e-6 -6e-3}]] status figures
+check residual_signed {[near [figure $figures residual_600_mv] 1.0 0.01]}
+lassign [run_settle [record residual_balanced tau 20e-6 pre 0.4e-3 offset 1e-3 \
+    bump {592e-6 595e-6 5e-3 595e-6 598e-6 -5e-3}]] status figures
+check residual_balanced {[near [figure $figures residual_600_mv] 1.0 0.01]}
+
 # worst-of pick in both orders and with either sign larger
 foreach {name bump} {
     peak_order_a {591e-6 593e-6  3e-3 595e-6 597e-6 -5e-3}
