@@ -11,7 +11,7 @@ CORNER    ?= tt
 RUN       ?= $(BUILD)/signoff/kakpulseclamp
 JOBS      ?= 2
 
-.PHONY: all cosim gds layout-png doc-plots test test-settle test-mutants test-model-measure test-bench-measures test-clock seq-reset seq channel compliance crossings crossings-channel mismatch signoff check clean
+.PHONY: all cosim gds layout-png doc-plots test test-settle test-mutants test-model-measure test-bench-measures test-clock seq-reset seq channel clock-range compliance crossings crossings-channel mismatch signoff check clean
 
 all: cosim gds
 
@@ -81,7 +81,7 @@ test-model-measure:
 
 # the benches' own measures on known inputs, and planted slips in a copy of
 # each measure file
-MEASURES := latch_offset idac_lin loop stopclk clkgen comp_stress powerup
+MEASURES := latch_offset idac_lin loop loop_margin stopclk clkgen comp_stress powerup
 test-bench-measures:
 	tclsh tests/test_bench_measures.tcl
 	status=0; for bench in $(MEASURES); do \
@@ -159,6 +159,15 @@ crossings-channel: $(COSIM) $(GDS)
 	signoff sim benches/crossings.toml channel --corner ff_hot --at temp=0 \
 	    --out $(BUILD)/crossings/channel_ff_cold > $(BUILD)/crossings_channel_ff_cold.log 2>&1; \
 	wait; cat $(BUILD)/crossings_channel_ss_hot.log $(BUILD)/crossings_channel_ff_cold.log
+
+# The clkgen bench at both ends of the CLK range that the datasheet states:
+# the shortest high and longest low phase, and the longest high and shortest
+# low phase, at each corner.
+clock-range: $(COSIM) $(GDS)
+	-signoff sim $(CONFIG) clkgen -j $(JOBS) --corner tt,ss_cold,ff_hot --at clk_high=0.8e-6 \
+	    --at clk_low=10e-6 --out $(BUILD)/clock_range/slow | tee $(BUILD)/clock_range_slow.log
+	-signoff sim $(CONFIG) clkgen -j $(JOBS) --corner tt,ss_cold,ff_hot --at clk_high=1.2e-6 \
+	    --at clk_low=8e-6 --out $(BUILD)/clock_range/fast | tee $(BUILD)/clock_range_fast.log
 
 # One case past the 2.2 V compliance: full-scale code for 150 us.
 compliance: $(COSIM) $(GDS)

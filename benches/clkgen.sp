@@ -25,10 +25,15 @@ XBCE cmpen slew0 vdd 0 sg13g2_buf_1
 XBHE holden slew0 vdd 0 sg13g2_buf_1
 
 * CLK: three periods, then held low; every corner listed, so ngspice keeps a
-* breakpoint at both ends of each edge
-VCK  ck0 0 pwl(0 0 2u 0 2.005u {vdd} 3.005u {vdd} 3.01u 0
-+ 12u 0 12.005u {vdd} 13.005u {vdd} 13.01u 0
-+ 22u 0 22.005u {vdd} 23.005u {vdd} 23.01u 0)
+* breakpoint at both ends of each edge. The high and low times are those of
+* the channel benches unless a run sets them.
+.param clk_high = 1u
+.param clk_low = 9u
+VCK  ck0 0 pwl(0 0 2u 0 2.005u {vdd} {2.005u + clk_high} {vdd} {2.01u + clk_high} 0
++ {2u + clk_high + clk_low} 0 {2.005u + clk_high + clk_low} {vdd}
++ {2.005u + 2*clk_high + clk_low} {vdd} {2.01u + 2*clk_high + clk_low} 0
++ {2u + 2*(clk_high + clk_low)} 0 {2.005u + 2*(clk_high + clk_low)} {vdd}
++ {2.005u + 3*clk_high + 2*clk_low} {vdd} {2.01u + 3*clk_high + 2*clk_low} 0)
 XCK1 ck1 ck0 vdd 0 sg13g2_inv_1
 XCK2 ck  ck1 vdd 0 sg13g2_inv_2
 

@@ -16,6 +16,10 @@ meas tran t_shon   trig v(ck) val=$&half rise=3 targ v(phishc) val=$&half rise=3
 meas tran t_last   when v(ck)={vdd/2} fall=3
 meas tran t_lost   when v(clklost)=$&half rise=1 td=$&t_last
 
+* the flag from the second rising edge to the last edge, while CLK runs
+meas tran t_run    when v(ck)={vdd/2} rise=2
+meas tran lost_peak max v(clklost) from=$&t_run to=$&t_last
+
 * timer recharge levels (TA at the end of a high phase, TB at the end of a low
 * phase) and the NAND threshold on TA once the clock has stopped low
 meas tran t_rise   when v(ck)={vdd/2} rise=3
@@ -26,7 +30,7 @@ meas tran v_trip   find v(xc.tmra) when v(xc.lost)=$&half rise=1 td=$&t_last
 * A measure that failed leaves the sum undefined and the condition false.
 let valid = 0
 let delays = t_phis + t_s2 + t_latch + t_strobe + t_drive + t_ndoff + t_phon + t_phsh + t_lin + t_linoff + t_shon
-if (abs(delays) ge 0) and (t_lost gt t_last) and (v_rise + v_fall + v_trip ge 0)
+if (abs(delays) ge 0) and (t_lost gt t_last) and (v_rise + v_fall + v_trip ge 0) and (t_run lt t_last) and (lost_peak ge -1)
   let valid = 1
 end
 if valid = 0
@@ -46,5 +50,6 @@ let vdd_final = v(vdd)[length(v(vdd))-1]
 let recharge_rise_pct = 100*v_rise/vdd_final
 let recharge_fall_pct = 100*v_fall/vdd_final
 let trip_pct = 100*v_trip/vdd_final
+let lost_running_pct = 100*lost_peak/vdd_final
 print phis_ns s2_ns latch_ns strobe_ns drive_ns lin_ns nonoverlap_ns lost_us
-print recharge_rise_pct recharge_fall_pct trip_pct
+print recharge_rise_pct recharge_fall_pct trip_pct lost_running_pct

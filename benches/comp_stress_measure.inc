@@ -41,11 +41,9 @@ if valid = 0
   quit 1
 end
 
-* The thin devices are held to a fixed 1.32 V (1.2 V + 10 %) at every
-* corner, rather than to 1.1 VDD, which reaches 1.45 V at ff_hot. The SG13G2
-* Process Specification gives the thin oxide for 1.2 V logic (section 1,
-* General Information) and allows up to 1.65 V gate to source at 125 C
-* (sections 2.1 to 2.3), so the fixed limit stays below the kit's own.
+* The thin devices are held to a fixed 1.32 V, the 1.2 V supply of the
+* thin-oxide devices plus 10 %, at every corner. 1.1 VDD would reach 1.45 V
+* at ff_hot.
 let lv_limit = 1.32
 let stress_margin_mv = (lv_limit - stress_max_v)*1e3
 print stress_max_v stress_margin_mv top_min_v top_max_v

@@ -80,16 +80,8 @@ save v(ainp) v(avh) v(bvh) v(vcm)
 * phase margin
 * ---------------------------------------------------------------------------
 ac dec 20 10m 100meg
-let loopgain = -v(avh)/v(ainp)
-let gain_db  = db(loopgain)
-let phase    = 180/PI*cph(loopgain)
+.include loop_margin_measure.inc
 wrdata loop_gain.dat gain_db phase
-meas ac f_unity when gain_db=0 fall=1
-meas ac phase_unity find phase at=f_unity
-let pm_deg  = 180+phase_unity
-let ugf_khz = f_unity/1000
-print pm_deg
-print ugf_khz
 
 * ---------------------------------------------------------------------------
 * sampled clamp pole

@@ -13,6 +13,7 @@ set measures {
     latch_offset latch_offset_measure.inc
     idac_lin     idac_lin_measure.inc
     loop         loop_measure.inc
+    loop_margin  loop_margin_measure.inc
     stopclk      stopclk_measure.inc
     clkgen       clkgen_measure.inc
     comp_stress  comp_stress_measure.inc
@@ -226,6 +227,47 @@ proc test_loop {} {
 }
 
 # ---------------------------------------------------------------------------
+# loop_margin: phase margin at the unity crossing
+# ---------------------------------------------------------------------------
+# Two real poles at 1 / (2 pi 1 ms) and 1 / (2 pi 1 us) and a DC gain of
+# 1000: the crossing is found by bisection and the margin is 180 degrees less
+# both poles' phase. With the sign swapped the margin is 180 degrees less.
+proc two_pole_loop {} {
+    set pi [expr {acos(-1)}]
+    set f1 [expr {1 / (2 * $pi * 1e-3)}]
+    set f2 [expr {1 / (2 * $pi * 1e-6)}]
+    set low 1.0
+    set high 1e8
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        set gain [expr {1000 / sqrt(1 + ($f / $f1)**2) / sqrt(1 + ($f / $f2)**2)}]
+        if {$gain > 1} { set low $f } else { set high $f }
+    }
+    set margin [expr {180 - 180 / $pi * (atan($low / $f1) + atan($low / $f2))}]
+    return [list $low $margin]
+}
+
+proc test_loop_margin {} {
+    set names {pm_deg ugf_khz}
+    lassign [two_pole_loop] unity margin
+
+    lassign [run_case loop_margin loop_margin_two_pole] status figures
+    check loop_margin_two_pole_runs {$status == 0}
+    check loop_margin_two_pole_pm {[near [figure $figures pm_deg] $margin 0.01]}
+    check loop_margin_two_pole_ugf {[near [figure $figures ugf_khz] [expr {$unity / 1e3}] 0.05]}
+
+    lassign [run_case loop_margin loop_margin_inverted] status figures
+    check loop_margin_inverted_runs {$status == 0}
+    check loop_margin_inverted_pm {[near [figure $figures pm_deg] [expr {$margin - 180}] 0.01]}
+    check loop_margin_inverted_ugf {[near [figure $figures ugf_khz] [expr {$unity / 1e3}] 0.05]}
+
+    foreach name {loop_margin_no_crossing loop_margin_missing} {
+        lassign [run_case loop_margin $name] status figures output
+        check ${name}_fails {[refused loop_margin $status $figures $output $names]}
+    }
+}
+
+# ---------------------------------------------------------------------------
 # stopclk: charge past balance
 # ---------------------------------------------------------------------------
 # 60 nF below V_C = 0 holds 60 nC a volt. Recovery starts at 170 us.
@@ -290,7 +332,7 @@ proc test_comp_stress {} {
 # off, S_S on less ND off, S_LIN on less S_H off and S_H on less S_LIN off.
 proc test_clkgen {} {
     set names {phis_ns s2_ns latch_ns strobe_ns drive_ns lin_ns nonoverlap_ns lost_us
-        recharge_rise_pct recharge_fall_pct trip_pct}
+        recharge_rise_pct recharge_fall_pct trip_pct lost_running_pct}
     set delays {phis_ns 60 latch_ns 355 strobe_ns 480 drive_ns 600 lin_ns 126}
 
     # gaps of 65, 64.6, 64 and 63.65 ns; the timer levels are 95, 90 and 60 %
@@ -306,6 +348,17 @@ proc test_clkgen {} {
         check ${name}_recharge_rise {[near [figure $figures recharge_rise_pct] 95 1e-3]}
         check ${name}_recharge_fall {[near [figure $figures recharge_fall_pct] 90 1e-3]}
         check ${name}_trip {[near [figure $figures trip_pct] 60 1e-3]}
+        check ${name}_quiet {[near [figure $figures lost_running_pct] 0 1e-6]}
+    }
+
+    # CLKLOST pulses while CLK runs, once after its second rising edge and
+    # once before its last edge; the 5 us pulse before that rise is outside
+    foreach name {clkgen_lost_early clkgen_lost_late} {
+        lassign [run_case clkgen $name] status figures
+        check ${name}_runs {$status == 0}
+        check ${name}_flag {[near [figure $figures lost_running_pct] 100 1e-3]}
+        check ${name}_nonoverlap {[near [figure $figures nonoverlap_ns] 63.65 1e-3]}
+        check ${name}_lost {[near [figure $figures lost_us] 18.5 1e-4]}
     }
 
     lassign [run_case clkgen clkgen_missing] status figures output

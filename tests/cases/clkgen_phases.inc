@@ -20,8 +20,12 @@ VND  ndon   0 pulse(0 {vdd} {3u+600n-0.5n} 1n 1n {9u-600n+ndoff-1n} 10u)
 VLIN linonc 0 pulse(0 {vdd} {3u+126n-0.5n} 1n 1n {9u-126n+linoff-1n} 10u)
 VSTR strobe 0 pulse(0 {vdd} {3u+480n-0.5n} 1n 1n {120n-1n} 10u)
 
-* CLKLOST glitches at 5 us and rises 18.5 us after the last CLK edge
+* CLKLOST glitches at 5 us, before the second rising edge, rises to glitch
+* times VDD for 0.2 us from glitch_at, and rises 18.5 us after the last CLK
+* edge.
 VLST clklost 0 pwl(0 0 4.9995u 0 5.0005u {vdd} 5.1995u {vdd} 5.2005u 0
++ {glitch_at-0.5n} 0 {glitch_at+0.5n} {glitch*vdd} {glitch_at+199.5n} {glitch*vdd}
++ {glitch_at+200.5n} 0
 + 41.4995u 0 41.5005u {vdd})
 
 * TA is 95 % of VDD at the last edge and 60 % when LOST rises at 37 us, TB
