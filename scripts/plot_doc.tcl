@@ -111,32 +111,6 @@ proc recovery_start {record after} {
     return $t0
 }
 
-# Trailing mean over width at every sample, empty where the window starts
-# before the record does.
-proc moving_mean {times values width} {
-    set integral [running_integral $times $values]
-    set first [lindex $times 0]
-    set count [llength $times]
-    set means {}
-    set trail 1
-    for {set i 0} {$i < $count} {incr i} {
-        set start [expr {[lindex $times $i] - $width}]
-        if {$start < $first} {
-            lappend means {}
-            continue
-        }
-        while {[lindex $times $trail] < $start} { incr trail }
-        set left_time [lindex $times $trail-1]
-        set left_value [lindex $values $trail-1]
-        set span [expr {[lindex $times $trail] - $left_time}]
-        set gradient [expr {$span > 0 ? ([lindex $values $trail] - $left_value) / $span : 0.0}]
-        set dt [expr {$start - $left_time}]
-        set area [expr {[lindex $integral $trail-1] + $dt * ($left_value + 0.5 * $gradient * $dt)}]
-        lappend means [expr {([lindex $integral $i] - $area) / $width}]
-    }
-    return $means
-}
-
 proc write_data {name lines} {
     set path [file join $::staging $name]
     set channel [open $path w]
