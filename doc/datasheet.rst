@@ -36,7 +36,7 @@ WE, RE                        inout  3.3 V    electrode pads
 VCM, VTH                      in     analog   clamp reference, comparator threshold VCM + V_TR
 IREF                          in     analog   10 uA reference sink
 EN                            in     1.2 V    low is shutdown (OFF)
-CLK                           in     1.2 V    100 kHz, high is the sampling phase
+CLK                           in     1.2 V    100 kHz, high is the sampling phase (3.2)
 START                         in     1.2 V    starts one stimulus and recovery
 CODE[5:0]                     in     1.2 V    stimulus amplitude in 10 uA steps
 NSTIM[5:0], NGAP[5:0]         in     1.2 V    pulse and gap lengths in clock periods
@@ -46,8 +46,10 @@ TRIP, BUSY                    out    1.2 V    handover seen, sequence running
 
 START is asynchronous. It is sampled at every rising CLK edge in IDLE, so it
 must stay high across one rising edge (the benches hold it for 10 us). A
-START edge close to a rising edge starts STIM at that edge or at the next one,
-and the trip register is cleared in either case. START held high starts a new
+START edge close to a rising edge starts the sequence at that edge or at the
+next one, and the trip register is cleared in either case. The sequence opens
+with one PREP period, so STIM starts one period after the edge that took
+START. START held high starts a new
 sequence after one IDLE period. START while BUSY is high is ignored. CODE,
 NSTIM, NGAP and NREC must be stable from the START edge until BUSY falls. A
 length of 0 counts as one period.
@@ -68,14 +70,17 @@ good threshold (0.61 to 0.79 V over the crossings) or a lost clock reset it to
 IDLE asynchronously. In IDLE and OFF (EN low) S_IDLE holds WE and S_RECM
 holds RE at VCM. Both are decoded from the sequencer state, so a lost clock or
 EN low leaves the electrode pair shorted through the spread resistance and the
-switches (time constant about 130 us). TRIP is cleared when STIM begins, and
-again one period later.
+switches (time constant about 130 us). TRIP is cleared when PREP begins, and
+again one period after STIM begins. The IDAC reference is on in PREP and STIM
+only, so it settles for one period before the first cell turns on and draws
+nothing from VDDH in IDLE and recovery.
 
 ======= ============ ===================== ===================== ==============
 State   RE           WE                    Clamp OTA             Comparator
 ======= ============ ===================== ===================== ==============
 OFF     VCM          VCM through S_IDLE    bias off              clocks gated
 IDLE    VCM          VCM through S_IDLE    biased, disconnected  idle
+PREP    VCM          VCM through S_IDLE    biased, disconnected  idle
 STIM    VSS          IDAC, CODE cells on   disconnected          idle
 GAP     VSS          open                  disconnected          idle
 SLEW    VCM          ND in drive window    C_H tracks in phase   every period
@@ -105,6 +110,29 @@ strobe of the trip register     CLK falling             477 ns
 ND drive window opens (SLEW)    CLK falling             600 ns
 =============================== ======================= ==========
 
+Recovery runs with CLK high for 0.8 to 1.2 us and low for 8 to 10 us (about
+93 to 109 kHz at 7 to 13 % duty). Every phase is timed from a CLK edge, so the
+phase delays and their non-overlap do not depend on the period, and every low
+phase must end before the missing-clock timer fires (11.0 us at ff_hot). The
+clkgen bench ran at both ends of that range at the three corners and both
+ends of VDD (``make clock-range``, 2026-12-24, the sources of commit 8a410ae,
+schematic, outside CI). The table gives the worst figure of each end over
+its runs.
+
+=================================== ================= ================= =====
+Figure                              0.8 us / 10 us    1.2 us / 8 us     Unit
+=================================== ================= ================= =====
+Least non-overlap of the phases     37.5              37.5              ns
+Missing-clock timer                 11.03 to 27.88    11.03 to 27.88    us
+Flag while CLK runs, highest        0.87              0.87              % VDD
+Timer recharge at each edge         99.98 min         99.98 min         %
+=================================== ================= ================= =====
+
+One of the 18 runs, 0.8 us high and 10 us low at tt and VDD 1.08 V, stopped
+with "timestep too small" 60 ns after the third rising edge and gave no
+figure (section 9). The residual figures of section 4 are taken at 100 kHz
+and 1 us high, the benches' clock.
+
 3.3 Shutdown, lost clock and power-up
 -------------------------------------
 
@@ -121,9 +149,7 @@ one charged while CLK is high and one while it is low, and either runs down
 when CLK stops at the other level. S_IDLE then recovers the electrode
 passively. At tt a clock stopped low in the last slewing window takes
 5.20 nC past balance and leaves 0.83 mV after 800 us, stopped low in CLAMP
-1.60 nC and 0.03 mV, and stopped high in SLEW nothing and 0.28 mV. Recovery
-needs every low phase to end before the timer fires, so the low phase of CLK
-must stay below 11 us at every corner.
+1.60 nC and 0.03 mV, and stopped high in SLEW nothing and 0.28 mV.
 
 Every level shifter holds its switch open and the IDAC mirror off until VDD
 is good. With VDDH up 50 us before VDD, no hv switch gate rises above 0.36 V

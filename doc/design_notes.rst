@@ -616,6 +616,54 @@ part of the design. No further cause was isolated. The benches
 keep the reference settings (gear, reltol 1e-4), at which every channel-type
 bench of CI and the past-compliance case complete.
 
+3.5 Profile and attempts 4 to 6
+-------------------------------
+
+A short sequence (NSTIM 10, NGAP 5, NREC 20, 400 us) at tt was profiled with
+``.option acct``, ``rusage`` every 10 us and ``perf record`` on the sources of
+commit 5f44d76 (2026-12-24). It took 420 CPU s: 86 % in device load, 8 % in
+factoring and 3.5 % in solving, with 28,278 accepted and 10,614 rejected time
+points and 4.75 Newton iterations a point. The compiled PSP103 model took
+61 % and the maths library it calls 16 %. Every transistor is evaluated at
+every iteration, so the blocks share the time by their 582 MOS devices: the
+level shifters 30 %, kpc_clkgen 21 %, the IDAC 15 %, the comparator 12 % and
+the sequencer's kit buffers 12 %. A SLEW period took 22 to 28 CPU s, a CLAMP
+period 13 to 15 s and a STIM or GAP period 3.2 s, so CLAMP carries about two
+thirds of a full run. A CLAMP period has five events (CLK rise, S_H closing,
+CLK fall, S_H opening, S_LIN closing), each 100 to 230 time points, and each
+is a phase that the circuit applies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Result
+     - Kept
+   * - 4. Each IDAC cell's units as one 16-finger kit device (63 unit
+       instances to 7), or as four-finger devices (17)
+     - About 10 % less CPU at equal load, with the same time points and
+       channel figures within rounding at tt, ss_cold and ff_hot (16
+       fingers) and tt and ff_hot (four fingers). The kit's mismatch model
+       draws its L and W offsets once an instance and does not scale them
+       with the number of fingers, so 16 fingers raised the worst DNL of 40
+       samples from 0.080 to 0.113 LSB and INL from 0.069 to 0.090 LSB. The
+       four-finger version kept 0.085 and 0.070 LSB but its ss_cold channel
+       stopped with "timestep too small" at 950.08 us, 80 ns after a CLK
+       rise in CLAMP.
+     - no
+   * - 5. Level shifters without the unused OUTB buffer (ND, S_REG, S_RECM,
+       S_LIN, S_IDLE)
+     - In a hand-edited deck outside signoff, 3.9 % fewer iterations and
+       3.6 % fewer time points; the flip at ss, 0 C and VDD 1.08 V stayed
+       within 2.5 ns. It needs a second leaf cell, and its clear was not
+       checked.
+     - not built
+   * - 6. kpc_clkgen's drive-window gates held idle outside their state
+     - 1.4 % fewer iterations for 8 more transistors; 20.9 against 21.0 CPU
+       minutes at tt.
+     - no
+
 4. Crossings
 ============
 
@@ -896,3 +944,102 @@ end of the channel record.
        until the registered clear acts.
      - That case checks TRIP in GAP. Every pulse is checked in GAP, and the
        others in STIM too.
+
+8. Compensation return, reference enable and measurement tests
+==============================================================
+
+The clamp OTA's 1.35 pF compensation capacitor now has its own return pin
+CC. The switch bank joins CC to WE, the electrode side of S_LIN, while S_LIN
+is closed, and to VCM otherwise, through two 1u/0.45u hv NMOS switches driven
+by S_LIN's level shifter. With S_LIN closed the capacitor is a Miller
+capacitor around the output sink. With S_LIN open it returns to a quiet node,
+as the VSS return did, so the ND edges of SLEW never reach x, and at every
+changeover both ends sit within millivolts of VCM. Returned to OUT, the
+capacitor would be kicked at every S_LIN closure, because OUT rests at a rail
+while S_LIN is open.
+
+The table gives the loop bench before (CI run of commit 924f3dd) and after
+(2026-12-24, the sources of commit d9242e8, schematic). The last column is
+ff with 0 C (``benches/crossings.toml``).
+
+=========================== ================= ================= ================= ============
+Figure                      tt                ss_cold           ff_hot            ff, 0 C
+=========================== ================= ================= ================= ============
+Phase margin, VSS return    81.5 deg          85.1 deg          77.6 deg
+Phase margin, Miller        85.4 deg          88.0 deg          82.7 deg          81.7 deg
+Crossing, Miller            1.04 MHz          0.80 MHz          1.33 MHz          1.48 MHz
+Sampled pole, VSS return    0.26              0.30              0.31
+Sampled pole, Miller        0.31              0.35              0.33              0.13
+=========================== ================= ================= ================= ============
+
+The channel with the Miller return and the reference enable below gave, at
+tt, ss_cold and ff_hot (2026-12-24, the sources of commit d9242e8,
+schematic blocks with the extracted comparator): residual 0.085, 0.033 and
+0.322 mV at 600 us, kick 0.13, 0.12 and 0.39 mV, t10 101.5, 88.2 and
+113.3 us. x stayed between 0.049 and 2.24 V over the three runs, and between
+0.049 and 2.99 V in the case past compliance (``make compliance``, tt), so no
+junction of x is forward-biased. The planted OTA fault (capacitor on d1) was
+rebased onto the new netlist: the loop bench gives 16.9 deg and a pole of
+1.11 with it.
+
+The IDAC reference drew 33 uW from VDDH whenever EN was high. The sequencer
+now enters STIM through one PREP period, in which both electrodes stay on
+VCM, and its output ``ref_en`` enables the IDAC reference in PREP and STIM
+only, through a level shifter of its own. The channel benches start START
+one period earlier, so t0 is unchanged. Recovery power at tt fell from 248.7
+to 215.0 uW. The idac_wake bench switches the reference on at a PREP edge and
+the cells 10 us later: the full-scale current averaged over that first STIM
+period is 646.8 uA at 0 V and 645.7 uA at 2.2 V at tt, against 641.1 and
+640.9 uA at its end, and 643.6 and 650.5 uA at 0 V at ss_cold and ff_hot.
+With the reference enabled 0.1 us into the run the first-period mean is the
+same to 0.01 uA, so the excess comes from the cells' own turn-on and not
+from the reference.
+
+The clkgen bench takes the CLK high and low times as parameters, and a new
+figure watches the missing-clock flag while CLK runs. ``make clock-range``
+ran it with 0.8 us high and 10 us low and with 1.2 us high and 8 us low, at
+the three corners and both ends of VDD (2026-12-24, the sources of commit
+8a410ae, schematic). Every run that completed met the phase rows, the timer
+stayed between 11.03 and 27.88 us, and the flag stayed below 0.9 % of VDD
+while CLK ran.
+
+The measurements inside the benches moved into include files
+(``benches/*_measure.inc``) that both the bench and the test decks of
+``tests/cases/`` read. Each refuses a missing or invalid input with an error
+and a non-zero exit, and ``make test`` runs known-answer cases with the worst
+value first and last and planted slips in copies of each file
+(``tests/mutants_bench/``). The settling script's tests gained disturbances
+on both sides of the 600 us window and a signed excursion inside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The rebased OTA fault read a phase margin of 376.9 deg and passed
+       loop_pm.
+     - The margin was 180 deg plus the continuous phase at the crossing,
+       which had wound past +180 deg.
+     - The margin is folded into [-180, 180) (``loop_margin_measure.inc``),
+       with a two-pole case and the same loop with its sign swapped as
+       tests. The fault now reads 16.9 deg.
+   * - The stopclk measure printed 0 nC past balance for a missing vector;
+       comp_stress and powerup dropped a missing node from their worst case;
+       idac_lin skipped a nan current.
+     - Each measure read what it found.
+     - Each measure refuses an incomplete input; the test cases drop a
+       vector for each.
+   * - The clkgen bench with 0.8 us high and 10 us low stopped with
+       "timestep too small" at tt and VDD 1.08 V, 60 ns after the third
+       rising edge of CLK (``make clock-range``).
+     - Not isolated; the phase flips after a rising edge, as in section 4.
+       The same deck with a 5 ns maximum step, run by hand, completed with
+       62.2 ns of non-overlap, an 18.7 us timer and the flag quiet.
+     - None. The case stays in the target and is listed under
+       clock_range_stall.
+   * - The comparator's trip point moved by up to 0.05 mV between reltol
+       1e-4 and 1e-5.
+     - The regenerative decision resolves millivolts over nanoseconds.
+     - comp_trip runs at reltol 3e-5, within 0.003 mV of 1e-5.

@@ -337,14 +337,21 @@ fresh clone. The table gives each case, its fix and what covers it now.
      - The OTA's compensation capacitor returns to VSS, not as the
        specification's Miller compensation.
      - serious
-     - Not done in this release. Returning it to WE, switched or not, is the
-       next design step.
-     - Listed in signoff/pending (ota_miller_compensation).
+     - The capacitor returns through the switch bank to WE while S_LIN is
+       closed and to VCM otherwise, so it is a Miller capacitor in the drive
+       window and the ND edges of SLEW never reach x.
+     - Rows loop_pm and clamp_pole at every corner (loop bench, also run at
+       ff with 0 C), kick_600us and residual_600us on the channel; the
+       channel prints x's swing (x_min_v, x_max_v), also in ``make
+       compliance``; the planted OTA fault, rebased.
    * - E3
      - Two slips of the residual window pass the tests of settle.tcl.
      - serious
-     - Not done in this release.
-     - Listed in signoff/pending (bench_measurement_tests).
+     - Tests with disturbances inside [t0 + 590, t0 + 600] and
+       [t0 + 600, t0 + 610] us and a signed excursion in the window. The
+       channel bench's comment in the configuration states the mean taken.
+     - Both slips as planted mutants of settle.tcl, caught (``make
+       test``).
    * - E4
      - The logic fault was not planted.
      - serious
@@ -360,16 +367,22 @@ fresh clone. The table gives each case, its fix and what covers it now.
      - The measurements inside the benches (latch_offset, idac_lin, loop,
        stopclk, clkgen, comp_stress, powerup) have no known-answer test.
      - serious
-     - Not done in this release. The model bench's own measurements have
-       known-answer tests with planted slips.
-     - Listed in signoff/pending (bench_measurement_tests);
-       tests/test_model_measure.tcl.
+     - Each measurement is an include file read by its bench and by test
+       decks in tests/cases/ with known inputs, the worst value first and
+       last, and a dropped or garbled input, which must be refused. The
+       loop's phase margin is folded into [-180, 180).
+     - tests/test_bench_measures.tcl with planted slips in
+       tests/mutants_bench/, each with a factor of 2 and a swapped sign
+       (``make test``).
    * - E7
      - The flow's violation count is the router's alone, and both timing
        corners read one nominal SPEF.
      - serious
-     - Not done in this release.
-     - Listed in signoff/pending (flow_drc).
+     - The kit's KLayout DRC runs on the final GDS on one thread and its
+       markers are added to the router's count, minimum-density rules left
+       to the chip's fill. The slow corner is extracted with maximum and the
+       fast with minimum RC, and the SDC gives CLK 1 us high.
+     - Row flow_violations on the flow bench, which prints both parts.
    * - E8
      - This table called built items pending.
      - minor
@@ -406,5 +419,7 @@ one Icarus run.
    * - D3
      - A compensation capacitor returned to WE moves the planted OTA fault and
        lets x follow every ND edge.
-     - Taken up with E2.
-     - Listed with E2.
+     - The return is switched with S_LIN (E2), and the fault is rebased onto
+       the new netlist.
+     - signoff's faults check on loop_pm; x between 0.049 and 2.99 V in the
+       channel and compliance runs (the design notes, section 8).

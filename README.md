@@ -132,17 +132,20 @@ Tools: `signoff` is needed to judge the design. Its last line is the verdict, an
 reset test, the self-checking sequencer bench and the real-number model run in Icarus Verilog,
 the comparator is drawn by Magic with the kit's device
 generators and plotted by KLayout, the sequencer goes through OpenROAD-flow-scripts
-(`$FLOW_HOME`, by default `/opt/orfs/flow`) with Yosys and OpenROAD, and the scripts need Tcl
-8.6, gnuplot and patch.
+(`$FLOW_HOME`) with Yosys and OpenROAD and is checked by the kit's KLayout DRC, and the scripts
+need Tcl 8.6, gnuplot and patch. `PDK_ROOT` and `FLOW_HOME` must be set in the environment;
+`.ci/run` and the flow script stop with a message when either is missing.
 
 The main job runs the whole channel at the typical corner, plots the differential electrode
-voltage to `build/channel_tt.png` and lists any row that missed. It fails only when the
-transient itself failed:
+voltage to `build/channel_tt.png` and lists any row that missed. It fails when the transient
+failed, when the settling script fails on its record (its rows are then not measured) and when
+signoff fails with no row missed:
 
     make channel
 
-The tests that CI runs (the tests of the settling script and of the model bench's measures with
-their planted slips, the sequencer reset and pulse test, `signoff run` on
+The tests that CI runs (the known-answer tests of the settling script, of the model bench's
+measures and of every bench's own measurement in `benches/*_measure.inc`, each with its planted
+slips, the sequencer reset and pulse test, `signoff run` on
 `signoff/kpc_comp.toml` and on `signoff/kakpulseclamp.toml`, which also runs the self-checking
 sequencer bench around the model and the model bench, followed by the open items) are:
 
@@ -152,8 +155,9 @@ Longer runs stay outside CI and are recorded in `doc/design_notes.rst`: `make cr
 block's shortest bench at the crossings of the ranges), `make crossings-channel` (the channel at
 the two crossings where its clamp is slowest and fastest), `make mismatch` (the 40-sample rows at
 ss_cold and ff_hot), `make mismatch-residual` (the loop bench's held error over 40 samples at
-each corner and three mismatch samples of the channel at tt), and `make compliance` (one pulse
-past the 2.2 V compliance). `make seq` runs the sequencer's Icarus benches alone, and
+each corner and three mismatch samples of the channel at tt), `make compliance` (one pulse
+past the 2.2 V compliance), and `make clock-range` (the clkgen bench at both ends of the CLK range
+that the datasheet states). `make seq` runs the sequencer's Icarus benches alone, and
 `make doc-plots RUN=<signoff output folder>` draws the datasheet's plots from a signoff run.
 
 ## 4. Files
@@ -165,11 +169,11 @@ The table below lists where each part lives.
 | `ip/` | one hand-written SPICE subcircuit for each block, and `kpc_channel.spice`, which wires them |
 | `rtl/` | `kpc_seq.sv`, the sequencer, and its one-vector wrapper for d_cosim |
 | `model/` | the real-number SystemVerilog model of channel and electrode (`kpc_model.sv` with its phase and electrode modules), which runs `rtl/kpc_seq.sv` itself, and its bench top |
-| `benches/` | plain ngspice decks, one for each bench or block run of the model bench, `channel_setup.inc` shared by the whole-channel decks, and the crossing and mismatch configurations |
+| `benches/` | plain ngspice decks, one for each bench or block run of the model bench, the measurement of each bench as an include (`*_measure.inc`), `channel_setup.inc` shared by the whole-channel decks, and the crossing and mismatch configurations |
 | `layout/` | `kpc_comp.tcl`, the Magic script that draws the comparator, and its plot script |
 | `flow/` | the sequencer's configuration and constraints for the sg13g2_stdcell flow |
-| `scripts/` | `settle.tcl` (settling figures of the channel run), `model.tcl` and `model_measure.tcl` (the model bench and its measures), `plot_channel.tcl`, `plot_doc.tcl` (the datasheet's plots), `clock_pwl.tcl` (writes `benches/clock_pwl.inc`, the channel benches' CLK source) and `flow.tcl` (the sequencer through the flow, then its slack at slow and fast) |
-| `tests/` | tests of the measurement scripts and their planted slips, the sequencer's reset test and its self-checking bench around the model (`tests/rtl/`), and the planted faults |
+| `scripts/` | `settle.tcl` (settling figures of the channel run), `model.tcl` and `model_measure.tcl` (the model bench and its measures), `plot_channel.tcl`, `plot_doc.tcl` (the datasheet's plots), `clock_pwl.tcl` (writes `benches/clock_pwl.inc`, the channel benches' CLK source) and `flow.tcl` (the sequencer through the flow, the kit's DRC of its GDS, then its slack at slow and fast) |
+| `tests/` | tests of the measurement scripts and include files with their case decks (`tests/cases/`) and planted slips, the sequencer's reset test and its self-checking bench around the model (`tests/rtl/`), and the planted faults |
 | `signoff/` | the two configurations, the copy of the locked limits, and `pending`, the open items |
 | `doc/` | datasheet, design review table, design notes, the changes from the 180 nm design and plots |
 
