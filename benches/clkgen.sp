@@ -10,6 +10,9 @@
 VDDH vddh 0 {vddh}
 VDD  vdd  0 {vdd}
 REN  vdd en 1k
+* EN pad and wire capacitance; with a bare 1 kohm node the run at ff_hot
+* stopped at a CLK edge with "trouble with node en"
+CEN  en 0 1p
 XLS  vddh vdd 0 en clrh enh enhb kpc_ls
 XB   vddh vdd 0 en enh enhb ibota vlcm clrh vgood kpc_bias
 XOTA vddh 0 vcm vcm otaout ibota enh enhb vcm kpc_ota

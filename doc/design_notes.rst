@@ -998,8 +998,8 @@ from the reference.
 The clkgen bench takes the CLK high and low times as parameters, and a new
 figure watches the missing-clock flag while CLK runs. ``make clock-range``
 ran it with 0.8 us high and 10 us low and with 1.2 us high and 8 us low, at
-the three corners and both ends of VDD (2026-12-24, the sources of commit
-8a410ae, schematic). Every run that completed met the phase rows, the timer
+the three corners and both ends of VDD (2026-12-24, schematic, with the EN
+capacitance of the table below). Every run met the phase rows, the timer
 stayed between 11.03 and 27.88 us, and the flag stayed below 0.9 % of VDD
 while CLK ran.
 
@@ -1033,12 +1033,14 @@ on both sides of the 600 us window and a signed excursion inside it.
        vector for each.
    * - The clkgen bench with 0.8 us high and 10 us low stopped with
        "timestep too small" at tt and VDD 1.08 V, 60 ns after the third
-       rising edge of CLK (``make clock-range``).
-     - Not isolated; the phase flips after a rising edge, as in section 4.
-       The same deck with a 5 ns maximum step, run by hand, completed with
-       62.2 ns of non-overlap, an 18.7 us timer and the flag quiet.
-     - None. The case stays in the target and is listed under
-       clock_range_stall.
+       rising edge of CLK (``make clock-range``), and in CI on commit c893ba4
+       the nominal clock stopped the same way at ff_hot, 1.7 ns into the
+       third rising edge, both with "trouble with node en".
+     - The bench's EN node was a bare 1 kohm pad resistance with no
+       capacitance, so each CLK edge's coupling left it with almost no
+       capacitance to integrate.
+     - The bench gives EN 1 pF of pad and wire capacitance. The nine CI runs
+       and all 18 runs of ``make clock-range`` then complete.
    * - The comparator's trip point moved by up to 0.05 mV between reltol
        1e-4 and 1e-5.
      - The regenerative decision resolves millivolts over nanoseconds.
