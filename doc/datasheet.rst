@@ -150,13 +150,13 @@ passively. At tt a clock stopped low in the last slewing window takes
 1.60 nC and 0.03 mV, and stopped high in SLEW nothing and 0.28 mV.
 
 Every level shifter holds its switch open and the IDAC mirror off until VDD
-is good. With VDDH up 50 us before VDD, no hv switch gate rises above 0.36 V
-and 0.02 pC reaches WE at any corner.
+is good. With VDDH up 50 us before VDD, no hv switch gate rises above 0.39 V
+and 0.02 pC reaches WE at any corner (CI run of section 4).
 
 4. Characteristics
 ==================
 
-The characteristics below come from the CI run of commit 924f3dd
+The characteristics below come from the CI run of commit ef44abf
 (``.ci/run`` in a fresh clone with an empty HOME, 2026-12-24). Blocks are
 simulated from their schematics with estimated wire loads, except the sampled
 comparator, which is extracted from its layout (capacitance only) in every
@@ -171,37 +171,57 @@ extracted (the comparator alone, extracted) or model.
 =================================== ============== ========================== ====== =========
 Parameter                           Limit          tt / ss_cold / ff_hot      Unit   Source
 =================================== ============== ========================== ====== =========
-Residual WE - RE, 600 us after t0   5 max          0.086 / 0.033 / 0.321      mV     sch + ext
-Residual WE - RE, 700 us (stretch)  1 max (tt)     0.086                      mV     sch + ext
-Kick, 1 us mean, period to 600 us   5 max          0.13 / 0.14 / 0.38         mV     sch + ext
+Residual WE - RE, 600 us after t0   5 max          0.085 / 0.033 / 0.322      mV     sch + ext
+Residual WE - RE, 700 us (stretch)  1 max (tt)     0.085                      mV     sch + ext
+Kick, 1 us mean, period to 600 us   5 max          0.13 / 0.12 / 0.39         mV     sch + ext
 Time from t0 to TRIP                               91.5 / 91.7 / 91.3         us     sch + ext
-Time from t0 to abs(V_C) < 10 mV                   101.3 / 88.2 / 113.0       us     sch + ext
-Time from t0 to 1 us mean < 1 mV                   180.0 / 130.2 / 180.4      us     sch + ext
-Time from t0 to abs(V_C) < 10 mV    10 % of above  101.8 (0.54 %)             us     model
+Time from t0 to abs(V_C) < 10 mV                   101.5 / 88.2 / 113.3       us     sch + ext
+Time from t0 to 1 us mean < 1 mV                   180.2 / 130.3 / 180.3      us     sch + ext
+Time from t0 to abs(V_C) < 10 mV    10 % of above  101.8 (0.32 %)             us     model
 Latch offset sigma                  3 max          0.93                       mV     sch + ext
 Comparator systematic offset                       -0.32 / -0.38 / +0.14      mV     extracted
 Clamp OTA offset sigma              1.5 max        0.85                       mV     schematic
 Clamp transconductance G            2 to 6.8       3.24 / 2.90 / 3.49         mS     schematic
-Sampled clamp pole                  0 to 0.9       0.26 / 0.30 / 0.31                schematic
-Continuous clamp phase margin       60 min         81.5 / 85.1 / 77.6         deg    schematic
+Sampled clamp pole                  0 to 0.9       0.31 / 0.35 / 0.33                schematic
+Continuous clamp phase margin       60 min         85.4 / 88.0 / 82.7         deg    schematic
+OTA node x, lowest and highest                     0.049 to 2.18 / 0.049 to   V      sch + ext
+                                                   2.24 / 0.050 to 2.09
 ND on-resistance at 0.55 mA         100 max        35.4 / 36.1 / 37.8         ohm    schematic
 IDAC DNL, worst of 40               0.5 max        0.080                      LSB    schematic
 IDAC INL, worst of 40               0.5 max        0.069                      LSB    schematic
 IDAC full scale, 0 to 2.2 V         598.5 to 661.5 641.3 / 638.4 / 644.2 min  uA     schematic
+IDAC full scale, first STIM period  598.5 to 661.5 646.8 / 643.6 / 650.5 max  uA     schematic
 Bias start-up from EN               20 max         4.02 / 3.58 / 4.37         us     schematic
 Missing-clock timer, VDD 1.08/1.32  10 to 30       18.7 / 27.8 / 11.0 min     us     schematic
-Power during recovery               300 max (tt)   248.7 / 184.5 / 370.0      uW     sch + ext
+Power during recovery               300 max (tt)   215.0 / 154.4 / 332.8      uW     sch + ext
 Shutdown current at 85 C            5 max          0.38 / 0.24 / 0.76         uA     sch + ext
 =================================== ============== ========================== ====== =========
 
 The sequencer is not simulated in transistors. Its power from the
-sg13g2_stdcell flow is 0.382 uW at the fast corner and 100 kHz (flow bench of
-the CI run named above), beside the 248.7 uW that the channel draws in
-recovery at tt.
+sg13g2_stdcell flow is 0.391 uW at the fast corner and 100 kHz (flow bench of
+the CI run named above), beside the 215.0 uW that the channel draws in
+recovery at tt. The IDAC reference is off in recovery, and the full-scale
+current averaged over the first STIM period, one period after the reference
+turns on, is 0.9 % above the settled value; with the reference on from the
+start of the run the first-period mean is the same, so the excess is the
+cells' own turn-on (design notes, section 8).
+
+The clamp OTA is Miller-compensated: its 1.35 pF capacitor returns through
+the switch bank to WE while S_LIN is closed and to VCM otherwise, so the ND
+edges of SLEW never reach its first-stage output x. In the case past
+compliance (``make compliance``, code 63 for 150 us) x stayed between 0.049
+and 2.99 V at tt and between 0.050 and 3.00 V at ff_hot, with the same
+residual as the bench pulse.
+
+The sequencer's flow (flow bench) routes without violation, and the kit's
+KLayout DRC finds no marker on its final GDS apart from 9 minimum-density
+markers, which are left to the chip's fill. Its worst hold slack is
+0.170 ns at the slow corner with maximum RC and 0.080 ns at the fast corner
+with minimum RC, with a 5 % derate.
 
 While S_LIN is open the clamp OTA output rests at a rail, so each closure
 gives WE - RE a kick of 10 to 20 ns. In the period that ends 600 us after t0
-the peak excursion is 40 mV at tt, while its 1 us mean stays within 0.13 mV.
+the peak excursion is 43 mV at tt, while its 1 us mean stays within 0.13 mV.
 
 The differential electrode voltage of the channel bench at the three corners
 is plotted below (CI run named above, comparator extracted). The recovery
@@ -238,7 +258,9 @@ The table gives the held error as the mean plus and minus three sigma of 40
 samples at every corner (``make mismatch-residual``, 2026-12-24, working
 tree of commit ee4d699, schematic, outside CI), and the residual of the whole channel for
 the mismatch samples that were run (same target, tt, schematic blocks with
-the extracted comparator).
+the extracted comparator). These runs were made with the compensation
+capacitor returned to VSS and were not repeated with the Miller return of
+this release.
 
 =================================== ========== ======= ======= ======= ====
 Parameter                           Limit      tt      ss_cold ff_hot  Unit
@@ -265,9 +287,13 @@ Every block's shortest bench ran once at the crossings that the ranges allow
 (``make crossings``: ss at 85 C with both supplies low, ff at 0 C with both
 high, tt with VDD 1.08 V and VDDH 3.63 V, and each passive corner against the
 opposite transistor corner; 2026-12-23, outside CI). Every row was met except
-one clkgen case, listed in section 8. The channel ran at the two crossings
+one clkgen case, listed in section 9. The channel ran at the two crossings
 where the clamp is slowest and fastest (``make crossings-channel``,
-2026-12-23, working tree of commit 928cc1f).
+2026-12-23, working tree of commit 928cc1f, compensation returned to VSS).
+With the Miller return and the reference enable of this release, the channel
+at ff and 0 C gave a residual of 0.011 mV, a kick of 0.29 mV, t10 of
+115.9 us and 266.2 uW (2026-12-24, the sources of commit d9242e8); the
+clkgen bench was rerun at every crossing on the sources of commit ef44abf.
 
 ============================ ======================= =======================
 Figure                       ss, 85 C, supplies low  ff, 0 C, supplies high
@@ -277,8 +303,8 @@ t_trip and t10               91.6 and 88.0 us        91.4 and 115.7 us
 Recovery power               221.0 uW                303.4 uW
 ============================ ======================= =======================
 
-The recovery power at ff and 0 C is above 300 uW, which the specification
-judges at typical only. The design notes (section 4) give the block figures
+The recovery power at ff and 0 C was above 300 uW with the IDAC reference on
+through recovery; the specification judges it at typical only. The design notes (section 4) give the block figures
 at every crossing.
 
 5. Passive and active recovery
@@ -318,7 +344,8 @@ returns it toward zero in IDLE, so no charge builds up from pulse to pulse.
 for the analog blocks. The electrode pair is linear between switch events, so
 V_C is advanced exactly from one event to the next. The model bench takes the
 parameters below from block runs at the same corner and compares the model's
-t10 with that of its own transistor channel (CI run named in section 4, tt).
+t10 with that of its own transistor channel (CI run named in section 4, tt:
+101.8 us against 101.5 us).
 
 =================================== ============ ============================
 Parameter                           Value        Block run
@@ -344,7 +371,7 @@ the handover within the tripping period, a recovery that never trips, two
 pulses in a row, START held high and during recovery, EN low, a lost clock
 and VDD not good in every state, the cells of every CODE, the switch pairs
 that must never close together, and V_C after each bench pulse. It reports
-no failure.
+no failure in 35 kinds of check, the IDAC reference window included.
 
 8. Plots
 ========
@@ -368,11 +395,14 @@ The items below are not met or not built in this release. Each is listed in
 9.1 Channel run time
 --------------------
 
-One channel transient of 1265 us takes about 20 CPU minutes at tt on one
-thread, against the 12-minute target. In the CI run of commit 924f3dd the
-three channel runs took 20.3 to 20.5 minutes of wall time each, and CI as a
-whole took 22.6 minutes of wall time on 8 cores and 129.4 CPU minutes. Three
-attempts are recorded in ``signoff/pending``.
+One channel transient of 1265 us takes 20 to 35 CPU minutes at tt on one
+thread, against the 12-minute target; the same short run of the earlier
+design took 420 to 602 CPU seconds on this machine at different times, and
+the compensation return and the reference's level shifter add about 13 % to
+it. The CI run named in section 4 took
+36.5 minutes of wall time on 8 cores and 187.5 CPU minutes, above the aims of
+30 minutes and 150 CPU minutes. Six attempts are recorded in
+``signoff/pending``.
 
 9.2 Channel robustness at looser tolerance
 ------------------------------------------
@@ -386,32 +416,7 @@ mismatch samples run outside CI stopped at a CLK edge (section 4.1).
 9.3 Clock generator at one crossing
 -----------------------------------
 
-At ss with bcs passives and VDD 1.32 V the clkgen bench stops with
-"timestep too small" 42 ns after the second rising edge of CLK, where the
-sampling switches' level shifters flip. The same bench completes at every
-corner of CI and at the other crossings.
-
-9.4 Compensation of the clamp OTA
----------------------------------
-
-The specification's OTA has a Miller-compensated class-A output. Here the
-1.35 pF compensation capacitor returns from the first-stage output to VSS,
-because returned to OUT it is kicked at every S_LIN closure while OUT rests
-at a rail. The return to WE, the electrode side of S_LIN, is not built in
-this release.
-
-9.5 Tests of the benches' own measurements
-------------------------------------------
-
-The measurements inside the latch_offset, idac_lin, loop, stopclk, clkgen,
-comp_stress and powerup decks have no known-answer tests yet, and the tests
-of the settling script do not yet catch every slip of the residual window.
-The settling script and the model bench's measurements are tested with
-planted slips (``make test``).
-
-9.6 Flow DRC
-------------
-
-The flow bench counts the detailed router's violations, which skip the
-LEF58 via-enclosure rules. The kit's KLayout DRC does not run on the flow's
-final GDS yet, and both timing corners read one nominal SPEF.
+At ff with wcs passives, 85 C and VDD 1.32 V the clkgen bench stops with
+"timestep too small" 80 ns after the third falling edge of CLK. The same
+bench completes at every corner of CI, at the other crossings and at both
+ends of the CLK range of section 3.2.

@@ -762,11 +762,15 @@ figures nearest their limits.
 The clkgen rows above come from the reworked kpc_clkgen and its bench
 (PWL clock, 1 Tohm shunt, 10 ns maximum step), run on the working tree of
 commit 928cc1f on 2026-12-23; the other rows are from the run named above.
-At ss with bcs passives and VDD 1.32 V the clkgen bench stops with "timestep
-too small" 42 ns after the second rising edge of CLK, where the sampling
-switches' level shifters flip; before the shunt its operating point failed
-there. The case is listed in ``signoff/pending``. The same bench completes
-at every corner and VDD of CI and at the other crossings.
+At ss with bcs passives and VDD 1.32 V the clkgen bench stopped with
+"timestep too small" 42 ns after the second rising edge of CLK, where the
+sampling switches' level shifters flip; before the shunt its operating point
+failed there. With the EN pad capacitance of section 8 that case completes
+(13.75 us, 46.4 ns), and the case at ff with wcs passives and VDD 1.32 V
+stops instead, 80 ns after the third falling edge, with "trouble with node
+en" (``make crossings`` with the clkgen bench, 2026-12-24, the sources of
+commit ef44abf). That case is listed in ``signoff/pending``. The other three
+crossings completed in the same run.
 
 ``make crossings-channel`` ran the channel bench at the two crossings where
 the clamp is slowest and fastest (2026-12-23, working tree of commit
@@ -1036,9 +1040,9 @@ on both sides of the 600 us window and a signed excursion inside it.
        rising edge of CLK (``make clock-range``), and in CI on commit c893ba4
        the nominal clock stopped the same way at ff_hot, 1.7 ns into the
        third rising edge, both with "trouble with node en".
-     - The bench's EN node was a bare 1 kohm pad resistance with no
-       capacitance, so each CLK edge's coupling left it with almost no
-       capacitance to integrate.
+     - Not isolated. The stop named EN, which the bench fed through a bare
+       1 kohm pad resistance with only gate capacitance on the node, like
+       the VCM stop of section 3.
      - The bench gives EN 1 pF of pad and wire capacitance. The nine CI runs
        and all 18 runs of ``make clock-range`` then complete.
    * - The comparator's trip point moved by up to 0.05 mV between reltol

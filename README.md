@@ -29,7 +29,7 @@ figure is the residual electrode voltage 600 us after recovery starts.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 924f3dd with an empty HOME
+The figures below come from `.ci/run` on a fresh clone of commit ef44abf with an empty HOME
 (2026-12-24), that is `signoff run` on `signoff/kpc_comp.toml` and on
 `signoff/kakpulseclamp.toml`. Every block is simulated from its schematic except the sampled
 comparator, which is drawn and simulated extracted (capacitance only) wherever a bench holds it:
@@ -37,78 +37,86 @@ the channel, latch_offset, comp_stress, idle, pulses, stopclk, enlow, powerup an
 benches and the model bench's transistor run. Figures marked model come from the real-number
 model, whose parameters the model bench takes from block runs at tt. The flow rows come from the
 flow bench, which takes the sequencer through the sg13g2_stdcell flow; it puts the sequencer's
-power at 0.382 uW (fast corner, 100 kHz). Samples are 40 fixed-seed mismatch draws at tt; the
+power at 0.391 uW (fast corner, 100 kHz). Samples are 40 fixed-seed mismatch draws at tt; the
 ss_cold and ff_hot figures are in the datasheet. Rows marked as the project's own are not in the
 specification. Both configurations end SIGNOFF PASS: `kpc_comp` alone (DRC clean, LVS match, its
-offset row met, the layout fault caught) and the channel (39 of 39 rows met, the four faults
+offset row met, the layout fault caught) and the channel (42 of 42 rows met, the four faults
 caught). The open items in `signoff/pending` are the project's own and are listed in section 5.
 
 | row | limit | result | corners | status |
 |---|---|---|---|---|
-| residual_600us (channel.residual_600_mv) | at most 5 mV | 0.086 / 0.033 / 0.321 mV | tt / ss_cold / ff_hot | met, comparator extracted |
-| residual_600us_tt | at most 5 mV | 0.086 mV | tt | met |
-| residual_700us_1mv (stretch) | at most 1 mV | 0.086 mV | tt | met, comparator extracted |
+| residual_600us (channel.residual_600_mv) | at most 5 mV | 0.085 / 0.033 / 0.322 mV | tt / ss_cold / ff_hot | met, comparator extracted |
+| residual_600us_tt | at most 5 mV | 0.085 mV | tt | met |
+| residual_700us_1mv (stretch) | at most 1 mV | 0.085 mV | tt | met, comparator extracted |
 | latch_offset_sigma | at most 3 mV | 0.93 mV (sigma of 40) | tt | met, extracted |
 | latch_offset_sigma_stretch (stretch) | at most 1.5 mV | 0.93 mV | tt | met, extracted |
 | ota_offset_sigma | at most 1.5 mV | 0.85 mV (sigma of 40) | tt | met |
-| clamp_pole | 0 to 0.9 | 0.26 / 0.30 / 0.31 | tt / ss_cold / ff_hot | met |
-| loop_pm | at least 60 deg | 81.5 / 85.1 / 77.6 deg | tt / ss_cold / ff_hot | met |
+| clamp_pole | 0 to 0.9 | 0.31 / 0.35 / 0.33 | tt / ss_cold / ff_hot | met |
+| loop_pm | at least 60 deg | 85.4 / 88.0 / 82.7 deg | tt / ss_cold / ff_hot | met, Miller-compensated |
 | idac_dnl | at most 0.5 LSB, every sample | 0.080 LSB (worst of 40) | tt | met |
 | idac_inl | at most 0.5 LSB, every sample | 0.069 LSB (worst of 40) | tt | met |
 | idac_fs_low / idac_fs_high | 598.5 to 661.5 uA over 0 to 2.2 V | 641.3 to 641.6 / 638.4 to 638.7 / 644.2 to 644.9 uA | tt / ss_cold / ff_hot | met |
 | bias_startup | at most 20 us | 4.02 / 3.58 / 4.37 us | tt / ss_cold / ff_hot | met |
-| power_recovery | at most 300 uW | 248.7 uW | tt | met (attempt 2) |
+| power_recovery | at most 300 uW | 215.0 uW | tt | met, IDAC reference off in recovery |
 | shutdown_current | at most 5 uA at 85 C | 0.38 / 0.24 / 0.76 uA | tt / ss_cold / ff_hot | met |
-| model_agreement (model.t10_err_pct) | at most 10 % | 0.54 % (t10 101.80 us model, 101.25 us transistors) | tt | met, model against comparator extracted |
-| seq_bench | 0 failed checks | 0 (33 kinds of check in 47,030 cases) | logic | met, model |
+| model_agreement (model.t10_err_pct) | at most 10 % | 0.32 % (t10 101.80 us model, 101.47 us transistors) | tt | met, model against comparator extracted |
+| seq_bench | 0 failed checks | 0 (35 kinds of check) | logic | met, model |
 | seq_reset | 0 unknown outputs | 0 | logic | met |
-| flow_violations | 0 routing violations | 0 | flow | met (router count; see section 5) |
-| flow_setup_slow / flow_hold_slow | at least 0 ns, 5 % derate | 69.3 / 0.143 ns | flow, slow | met |
-| flow_setup_fast / flow_hold_fast | at least 0 ns, 5 % derate | 69.6 / 0.075 ns | flow, fast | met |
+| flow_violations | 0 violations | 0 (router 0, KLayout DRC 0) | flow | met; 9 minimum-density markers left to the chip's fill |
+| flow_setup_slow / flow_hold_slow | at least 0 ns, 5 % derate | 69.3 / 0.170 ns | flow, slow, maximum RC | met |
+| flow_setup_fast / flow_hold_fast | at least 0 ns, 5 % derate | 69.6 / 0.080 ns | flow, fast, minimum RC | met |
 | comp_trip_offset (own, kpc_comp alone) | within 1 mV | -0.32 / -0.38 / +0.14 mV | tt / ss_cold / ff_hot | met, extracted |
-| pre_pulse_level (own) | within 0.1 mV | -0.0000002 / -0.0000007 / 0.000057 mV | tt / ss_cold / ff_hot | met |
-| kick_600us (own) | at most 5 mV | 0.13 / 0.14 / 0.38 mV | tt / ss_cold / ff_hot | met |
+| pre_pulse_level (own) | within 0.1 mV | -0.0000005 / -0.0000007 / 0.000015 mV | tt / ss_cold / ff_hot | met |
+| kick_600us (own) | at most 5 mV | 0.13 / 0.12 / 0.39 mV | tt / ss_cold / ff_hot | met |
 | idle_offset (own) | within 0.1 mV | 0.0003 / 0.0004 / 0.0004 mV | tt / ss_cold / ff_hot | met |
-| second_pulse_trip (own) | at most 10 us | 0 us (both pulses trip 21.5 us after t0) | tt | met |
+| second_pulse_trip (own) | at most 10 us | 0.0001 us (both pulses trip 21.5 us after t0) | tt | met |
 | stopped_clock_charge (own) | at most 10 nC | 5.20 / 1.60 / 0 nC | tt, CLK low in SLEW / low in CLAMP / high in SLEW | met |
 | stopped_clock_residual (own) | at most 5 mV | 0.83 / 0.03 / 0.28 mV | tt, the same three cases | met |
 | en_low_residual (own) | at most 5 mV | 0.24 mV | tt, EN low 30 us after t0 | met |
-| powerup_gate_drive (own) | at most 0.4 V | 0.33 / 0.36 / 0.29 V | tt / ss_cold / ff_hot at 0 C | met |
-| powerup_charge (own) | within 10 pC | 0.013 / 0.009 / 0.022 pC | tt / ss_cold / ff_hot at 0 C | met |
+| idac_first_period_0v / _2v2 (own) | 598.5 to 661.5 uA | 646.8 and 645.7 / 643.6 and 642.5 / 650.5 and 649.1 uA | tt / ss_cold / ff_hot | met |
+| powerup_gate_drive (own) | at most 0.4 V | 0.33 / 0.39 / 0.28 V | tt / ss_cold / ff_hot at 0 C | met |
+| powerup_charge (own) | within 10 pC | 0.013 / 0.008 / 0.022 pC | tt / ss_cold / ff_hot at 0 C | met |
 | vdd_good_threshold (own) | at most 0.95 V | 0.606 to 0.788 V | 0 and 85 C, VDDH 2.97 and 3.63 V, each corner | met |
 | clear_margin (own) | at least 50 mV | 94 to 192 mV | the same 12 runs | met |
 | nd_on_resistance (own) | at most 100 ohm | 35.4 / 36.1 / 37.8 ohm | tt / ss_cold / ff_hot | met |
 | clamp_gain (own) | 2 to 6.8 mS | 3.24 / 2.90 / 3.49 mS | tt / ss_cold / ff_hot | met |
-| comp_thin_gate_stress (own) | margin at least 0 | 188 / 131 / 186 mV | tt / ss_cold / ff_hot | met, extracted |
+| comp_thin_gate_stress (own) | margin to 1.32 V at least 0 | 188 / 263 / 54 mV | tt / ss_cold / ff_hot | met, extracted |
 | phase_nonoverlap (own) | at least 20 ns | 62 / 91 / 38 ns | tt / ss_cold / ff_hot | met |
 | missing_clock_timer (own) | 10 to 30 us, VDD 1.08 and 1.32 V | 18.7 / 27.8 to 27.9 / 11.0 to 11.1 us | tt / ss_cold / ff_hot | met |
+| timer_quiet_running (own) | at most 10 % of VDD | 0.63 / 0.49 / 0.87 % | tt / ss_cold / ff_hot, VDD 1.08 and 1.32 V | met |
 | seq_reset_safe, seq_two_pulse (own) | 0 failures | 0 / 0 | logic | met |
 
 The channel bench also prints the figures below. t0 is the end of the gap, and t10 is taken on the
 double-layer voltage. The peak is the largest excursion of WE - RE from its pre-pulse value in the
 period that ends 600 us after t0, from the short kick at every S_LIN closure; its 1 us moving mean
 is the kick row above, and the quiet time is when that mean stays within 1 mV. Recovery power is
-judged at tt only; it reads 184.5 uW at ss_cold and 370.0 uW at ff_hot.
+judged at tt only; it reads 154.4 uW at ss_cold and 332.8 uW at ff_hot. The clamp OTA's node x
+stays between 0.049 and 2.24 V over the three corners.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | t_trip_us (t0 to TRIP) | 91.5 | 91.7 | 91.3 |
-| t10_us (V_C within 10 mV) | 101.3 | 88.2 | 113.0 |
-| peak_600_mv | 40.2 | 31.3 | 49.8 |
-| quiet_1mv_us | 180.0 | 130.2 | 180.4 |
+| t10_us (V_C within 10 mV) | 101.5 | 88.2 | 113.3 |
+| peak_600_mv | 42.8 | 32.6 | 53.7 |
+| quiet_1mv_us | 180.2 | 130.3 | 180.3 |
 
 The model bench (tt, same run) also gives passive recharge on the same load beside active
 recovery: from t0 to 20 mV, 10 mV and 1 mV the model takes 84.6, 101.8 and 136.8 us active and
 432.0, 517.5 and 801.7 us passive. Over 500 bench pulses the electrode's DC level is 0.015 mV
 after the last pulse, and no level of the record exceeds that.
 
-That CI run took 22.6 minutes of wall time on this machine's 8 cores, with nothing else running,
-and 129.4 CPU minutes (user plus system time of `/usr/bin/time bash .ci/run`), within the aims
-of 30 minutes and 150 CPU minutes. Inside it each of the three channel runs took 20.3 to 20.5
-minutes of wall time and the model bench 8.4 minutes, against the 12-minute target of a channel
-run, which stays in `signoff/pending`. A 2-core machine would need about 65 minutes of wall time
-for the same CPU time. An earlier CI run of commit ee4d699, with three more channel runs outside
-CI on the cores for its first 20 minutes, took 27.1 minutes and 129.5 CPU minutes.
+That CI run took 36.5 minutes of wall time on this machine's 8 cores and 187.5 CPU minutes (user
+plus system time of `/usr/bin/time bash .ci/run`), above the aims of 30 minutes and 150 CPU
+minutes; for its first 16 minutes two clkgen runs of `make crossings` shared the cores. Inside it
+each of the three channel runs took about 35 minutes, against the 12-minute target of a channel
+run, which stays in `signoff/pending`. The machine's speed varied during the day: the loop bench
+took 13.3 CPU seconds at 03:20 and 17.6 at 05:56, and one short channel run of the earlier design
+420 to 602 CPU seconds. A 2-core machine would need about 95 minutes of wall time for the same
+CPU time, inside CI's 120-minute limit. The CI run of commit 924f3dd, before the Miller return,
+took 22.6 minutes and 129.4 CPU minutes.
+
+`make channel` in a fresh clone of commit eac9f5d took 32.5 minutes of wall time and 31.6 CPU
+minutes, with six to eight other simulations on the machine, and drew its plot.
 
 The channel runs used to stop with "timestep too small" at some CLK edges and at other solver
 settings. The design notes (sections 3.1 and 3.2) trace the CLK-edge stops to the benches'
@@ -122,7 +130,8 @@ one of three channel mismatch samples stopped at a CLK edge.
 ![Differential electrode voltage at the three corners](doc/channel_corners.png)
 
 The plot was drawn by `make doc-plots` (`scripts/plot_doc.tcl`) from the channel records of that
-CI run (schematic blocks, comparator extracted); `make channel` draws its own under `build/`.
+CI run (schematic blocks, comparator extracted); `make channel` draws its own under `build/`, with
+the same 1 us trailing mean in its recovery panel.
 
 ## 3. Use
 
@@ -183,12 +192,9 @@ Every row that is not met and every part of the specification that is not built 
 `signoff/pending` with its reason. CI prints that list after `signoff run`. In this release they
 are:
 
-- `channel_run_time`: a channel run takes about 20 CPU minutes against the 12-minute target.
+- `channel_run_time`: a channel run takes 20 to 35 CPU minutes against the 12-minute target, and
+  CI took 36.5 minutes and 187.5 CPU minutes; six attempts are recorded.
 - `channel_robustness`: at reltol 1e-3 the channel stops where ND's drive window opens, and one
   of three channel mismatch samples stopped at a CLK edge at the reference settings.
-- `crossing_clkgen_ss_bcs`: the clkgen bench stops at one crossing outside CI.
-- `ota_miller_compensation`: the clamp OTA's compensation capacitor returns to VSS, not as the
-  specification's Miller compensation.
-- `bench_measurement_tests`: the measurements inside several decks have no known-answer tests
-  yet.
-- `flow_drc`: the flow's violation figure is the router's count, with no DRC of the final GDS.
+- `crossing_clkgen`: the clkgen bench stops at one crossing outside CI (ff with wcs passives,
+  85 C, VDD 1.32 V).
