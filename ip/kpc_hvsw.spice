@@ -25,7 +25,7 @@ XMLIN OTA SLIN WE VSS sg13_hv_nmos w=6u l=0.45u ng=2
 
 * return of the OTA's compensation capacitor, switched with S_LIN
 * Both ends sit within millivolts of VCM in CLAMP, so the changeover barely
-* kicks x. About 4 kohm puts the zero with 1.35 pF far above the crossing.
+* kicks x. A few kohm on puts the zero with 1.35 pF far above the crossing.
 XMCCW CC SLIN  WE  VSS sg13_hv_nmos w=1u l=0.45u
 XMCCV CC SLINB VCM VSS sg13_hv_nmos w=1u l=0.45u
 

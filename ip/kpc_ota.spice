@@ -39,7 +39,7 @@ XR1   x    d1   VSS  rppd w=0.5u l=107.5u b=15
 * Miller compensation, 1.35 pF
 * CC is returned by the switch bank: to WE while S_LIN is closed, to VCM
 * otherwise, so the ND edges of SLEW never reach x. The value puts the loop
-* crossing near 1.5 MHz, below the pole of S_H and C_H.
+* crossing near 1 MHz, below the pole of S_H and C_H.
 XCC   x    CC   cap_cmim w=30u l=30u
 
 * ---------------------------------------------------------------------------

@@ -43,10 +43,7 @@ if {[regexp -line {^.*(simulation\(s\) aborted|Timestep too small).*$} $text lin
 # row reads, from the start of recovery.
 set record [read_record $record_path {diff vc rec trip busy}]
 set times [dict get $record time]
-set high [expr {0.5 * [tcl::mathfunc::max {*}[dict get $record rec]]}]
-if {$high <= 0} { fail "the recovery flag never rises" }
-set t0 [first_rise $times [dict get $record rec] $high [lindex $times 0]]
-if {$t0 eq ""} { fail "recovery never starts" }
+set t0 [recovery_start $record [lindex $times 0]]
 set means [moving_mean $times [dict get $record diff] 1e-6]
 
 set detail [file join [file dirname $output] [file rootname [file tail $output]]_recovery.dat]

@@ -102,15 +102,6 @@ proc load_record {path names} {
     return $record
 }
 
-proc recovery_start {record after} {
-    set times [dict get $record time]
-    set high [expr {0.5 * [tcl::mathfunc::max {*}[dict get $record rec]]}]
-    if {$high <= 0} { fail "the recovery flag never rises" }
-    set t0 [first_rise $times [dict get $record rec] $high $after]
-    if {$t0 eq ""} { fail "recovery never starts" }
-    return $t0
-}
-
 proc write_data {name lines} {
     set path [file join $::staging $name]
     set channel [open $path w]

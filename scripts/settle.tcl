@@ -185,6 +185,16 @@ proc moving_mean {times values width} {
     return $means
 }
 
+# First rise of the recovery flag after the time given.
+proc recovery_start {record after} {
+    set times [dict get $record time]
+    set high [expr {0.5 * [tcl::mathfunc::max {*}[dict get $record rec]]}]
+    if {$high <= 0} { fail "the recovery flag never rises" }
+    set t0 [first_rise $times [dict get $record rec] $high $after]
+    if {$t0 eq ""} { fail "recovery never starts" }
+    return $t0
+}
+
 # Roots of curve u^2 + slope u + constant in [0, 1], by the stable formula.
 proc unit_roots {curve slope constant} {
     if {$curve == 0} {
