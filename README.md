@@ -105,15 +105,16 @@ recovery: from t0 to 20 mV, 10 mV and 1 mV the model takes 84.6, 101.8 and 136.8
 432.0, 517.5 and 801.7 us passive. Over 500 bench pulses the electrode's DC level is 0.015 mV
 after the last pulse, and no level of the record exceeds that.
 
-That CI run took 36.5 minutes of wall time on this machine's 8 cores and 187.5 CPU minutes (user
-plus system time of `/usr/bin/time bash .ci/run`), above the aims of 30 minutes and 150 CPU
-minutes; for its first 16 minutes two clkgen runs of `make crossings` shared the cores. Inside it
-each of the three channel runs took about 35 minutes, against the 12-minute target of a channel
-run, which stays in `signoff/pending`. The machine's speed varied during the day: the loop bench
-took 13.3 CPU seconds at 03:20 and 17.6 at 05:56, and one short channel run of the earlier design
-420 to 602 CPU seconds. A 2-core machine would need about 95 minutes of wall time for the same
-CPU time, inside CI's 120-minute limit. The CI run of commit 924f3dd, before the Miller return,
-took 22.6 minutes and 129.4 CPU minutes.
+The last CI run, on a fresh clone of commit 644cbc0 (comments and one shared Tcl procedure
+changed since ef44abf), ended SIGNOFF PASS on both configurations with the same figures. It took
+27.2 minutes of wall time on this machine's 8 cores, with nothing else running, and 143.1 CPU
+minutes (user plus system time of `/usr/bin/time bash .ci/run`), within the aims of 30 minutes and
+150 CPU minutes. The CI run of ef44abf took 36.5 minutes and 187.5 CPU minutes, while the
+machine was slower and two other runs shared it for 16 minutes: the loop bench took 13.3 CPU
+seconds at 03:20 and 17.6 at 05:56. A channel run takes 20 to 35 CPU minutes against its
+12-minute target, which stays in `signoff/pending`. A 2-core machine would need about 72 to 95
+minutes of wall time, inside CI's 120-minute limit. The CI run of commit 924f3dd, before the Miller
+return, took 22.6 minutes and 129.4 CPU minutes.
 
 `make channel` in a fresh clone of commit eac9f5d took 32.5 minutes of wall time and 31.6 CPU
 minutes, with six to eight other simulations on the machine, and drew its plot.
@@ -192,8 +193,8 @@ Every row that is not met and every part of the specification that is not built 
 `signoff/pending` with its reason. CI prints that list after `signoff run`. In this release they
 are:
 
-- `channel_run_time`: a channel run takes 20 to 35 CPU minutes against the 12-minute target, and
-  CI took 36.5 minutes and 187.5 CPU minutes; six attempts are recorded.
+- `channel_run_time`: a channel run takes 20 to 35 CPU minutes against the 12-minute target; CI
+  took 27.2 minutes and 143.1 CPU minutes on commit 644cbc0; six attempts are recorded.
 - `channel_robustness`: at reltol 1e-3 the channel stops where ND's drive window opens, and one
   of three channel mismatch samples stopped at a CLK edge at the reference settings.
 - `crossing_clkgen`: the clkgen bench stops at one crossing outside CI (ff with wcs passives,
