@@ -11,7 +11,7 @@ CORNER    ?= tt
 RUN       ?= $(BUILD)/signoff/kakpulseclamp
 JOBS      ?= 2
 
-.PHONY: all cosim gds layout-png doc-plots test test-settle test-mutants test-model-measure test-bench-measures test-clock seq-reset seq channel clock-range compliance crossings crossings-channel mismatch signoff check clean
+.PHONY: all cosim gds layout-png doc-plots test test-settle test-mutants test-model-measure test-bench-measures test-clock test-rtl-mutants seq-reset seq channel clock-range modes compliance crossings crossings-channel mismatch signoff check clean
 
 all: cosim gds
 
@@ -58,10 +58,10 @@ doc-plots:
 # ---------------------------------------------------------------------------
 # tests
 # ---------------------------------------------------------------------------
-test: test-settle test-mutants test-model-measure test-bench-measures seq-reset test-clock
-	grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/reset.log
-	grep -q '^reset_failures = 0$$' $(BUILD)/rtl/reset.log
-	grep -q '^pulse_failures = 0$$' $(BUILD)/rtl/reset.log
+test: test-settle test-mutants test-model-measure test-bench-measures seq-reset test-clock test-rtl-mutants
+	grep -q '^unknown_outputs = 0$$' $(SEQ_BUILD)/reset.log
+	grep -q '^reset_failures = 0$$' $(SEQ_BUILD)/reset.log
+	grep -q '^pulse_failures = 0$$' $(SEQ_BUILD)/reset.log
 
 # the committed CLK source must be what its generator writes
 test-clock:
@@ -77,11 +77,13 @@ test-mutants:
 # the model bench's measures, and planted slips in a copy of model_measure.tcl
 test-model-measure:
 	tclsh tests/test_model_measure.tcl
+	tclsh tests/test_model_parameters.tcl
 	tclsh tests/mutants.tcl tests/test_model_measure.tcl scripts/model_measure.tcl tests/mutants_model
 
 # the benches' own measures on known inputs, and planted slips in a copy of
 # each measure file
-MEASURES := latch_offset idac_lin loop loop_margin stopclk clkgen comp_stress powerup
+MEASURES := latch_offset idac_lin loop loop_margin stopclk clkgen comp_stress powerup \
+    startup idac_fs channel shutdown enlow pulses idac_wake ota_offset switches stim_charge idle
 test-bench-measures:
 	tclsh tests/test_bench_measures.tcl
 	status=0; for bench in $(MEASURES); do \
@@ -89,28 +91,37 @@ test-bench-measures:
 	        tests/mutants_bench/$$bench || status=1; \
 	done; exit $$status
 
-$(BUILD)/rtl/tb_kpc_seq_reset: rtl/kpc_seq.sv tests/rtl/tb_kpc_seq_reset.sv
-	mkdir -p $(BUILD)/rtl
+# SEQ_RTL and SEQ_BUILD let the planted RTL slips run the same benches on a
+# copy.
+SEQ_RTL   ?= rtl/kpc_seq.sv
+SEQ_BUILD ?= $(BUILD)/rtl
+
+$(SEQ_BUILD)/tb_kpc_seq_reset: $(SEQ_RTL) tests/rtl/tb_kpc_seq_reset.sv
+	mkdir -p $(SEQ_BUILD)
 	iverilog -g2012 -Wall -o $@ $^
 
-seq-reset: $(BUILD)/rtl/tb_kpc_seq_reset
-	vvp -n $< | tee $(BUILD)/rtl/reset.log
+seq-reset: $(SEQ_BUILD)/tb_kpc_seq_reset
+	vvp -n $< | tee $(SEQ_BUILD)/reset.log
 
 MODEL := model/kpc_model.sv model/kpc_phases_model.sv model/kpc_electrode_model.sv
 
-$(BUILD)/rtl/tb_kpc_seq_model: tests/rtl/tb_kpc_seq_model.sv $(MODEL) rtl/kpc_seq.sv
-	mkdir -p $(BUILD)/rtl
+$(SEQ_BUILD)/tb_kpc_seq_model: tests/rtl/tb_kpc_seq_model.sv $(MODEL) $(SEQ_RTL)
+	mkdir -p $(SEQ_BUILD)
 	iverilog -g2012 -o $@ $^
 
 # Both benches print their figures and signoff judges them, so a non-zero
 # figure passes here. A failed build or run, or a missing figure, does not.
-seq: seq-reset $(BUILD)/rtl/tb_kpc_seq_model
-	vvp -n $(BUILD)/rtl/tb_kpc_seq_model > $(BUILD)/rtl/model.log 2>&1; \
-	    status=$$?; cat $(BUILD)/rtl/model.log; test $$status -eq 0
-	grep -q '^unknown_outputs = [0-9][0-9]*$$' $(BUILD)/rtl/reset.log
-	grep -q '^reset_failures = [0-9][0-9]*$$' $(BUILD)/rtl/reset.log
-	grep -q '^pulse_failures = [0-9][0-9]*$$' $(BUILD)/rtl/reset.log
-	test "$$(grep -c '^failures = [0-9][0-9]*$$' $(BUILD)/rtl/model.log)" -eq 1
+seq: seq-reset $(SEQ_BUILD)/tb_kpc_seq_model
+	vvp -n $(SEQ_BUILD)/tb_kpc_seq_model > $(SEQ_BUILD)/model.log 2>&1; \
+	    status=$$?; cat $(SEQ_BUILD)/model.log; test $$status -eq 0
+	grep -q '^unknown_outputs = [0-9][0-9]*$$' $(SEQ_BUILD)/reset.log
+	grep -q '^reset_failures = [0-9][0-9]*$$' $(SEQ_BUILD)/reset.log
+	grep -q '^pulse_failures = [0-9][0-9]*$$' $(SEQ_BUILD)/reset.log
+	test "$$(grep -c '^failures = [0-9][0-9]*$$' $(SEQ_BUILD)/model.log)" -eq 1
+
+# every planted slip in a copy of the sequencer RTL must fail the benches above
+test-rtl-mutants:
+	tclsh tests/rtl/mutants.tcl
 
 # ---------------------------------------------------------------------------
 # runs
@@ -168,6 +179,12 @@ clock-range: $(COSIM) $(GDS)
 	    --at clk_low=10e-6 --out $(BUILD)/clock_range/slow | tee $(BUILD)/clock_range_slow.log
 	-signoff sim $(CONFIG) clkgen -j $(JOBS) --corner tt,ss_cold,ff_hot --at clk_high=1.2e-6 \
 	    --at clk_low=8e-6 --out $(BUILD)/clock_range/fast | tee $(BUILD)/clock_range_fast.log
+
+# Recovery modes 01 (clamp from t0) and 10 (passive recharge) on transistors
+# at tt, two channel runs at once; mode 00 is the channel bench of CI.
+modes: $(COSIM) $(GDS)
+	-signoff sim benches/modes.toml modes -j 2 --corner tt --out $(BUILD)/modes \
+	    | tee $(BUILD)/modes.log
 
 # One case past the 2.2 V compliance: full-scale code for 150 us.
 compliance: $(COSIM) $(GDS)

@@ -1,7 +1,7 @@
 * ============================================================================
 * channel_setup.inc    supplies, inputs and electrode load of a channel bench
 * ============================================================================
-* The deck that includes this file sets code, nstim, ngap and nrec, the CLK
+* The deck that includes this file sets code, nstim, ngap, nrec and mode, the CLK
 * pulse count nclk and its stop level clk_stop_high, the START times start1
 * and start2, the time en_fall at which EN falls, and the initial double-layer
 * voltage vc0.
@@ -40,9 +40,11 @@ VST  st0 0 pwl(0 0 {start1} 0 {start1 + 10n} {vdd} {start1 + 10u} {vdd} {start1 
 + {start2} 0 {start2 + 10n} {vdd} {start2 + 10u} {vdd} {start2 + 10.01u} 0)
 XST1 st1 st0 vdd 0 sg13g2_inv_1
 XST2 start st1 vdd 0 sg13g2_inv_1
-* EN high through the pad resistance until en_fall
+* EN high through the pad until en_fall; 1 kohm and 1 pF are the pad model of
+* every bench
 VEN  en0 0 pwl(0 {vdd} {en_fall} {vdd} {en_fall + 5n} 0)
 REN  en0 en 1k
+CEN  en 0 1p
 
 * phase lengths and code, each pin through 10 kohm
 VPC0 pc0 0 {vdd * bit(code, 0)}
@@ -70,6 +72,8 @@ VPR3 pr3 0 {vdd * bit(nrec, 3)}
 VPR4 pr4 0 {vdd * bit(nrec, 4)}
 VPR5 pr5 0 {vdd * bit(nrec, 5)}
 VPR6 pr6 0 {vdd * bit(nrec, 6)}
+VPM0 pm0 0 {vdd * bit(mode, 0)}
+VPM1 pm1 0 {vdd * bit(mode, 1)}
 RC0 pc0 c0  10k
 RC1 pc1 c1  10k
 RC2 pc2 c2  10k
@@ -95,12 +99,15 @@ RR3 pr3 nr3 10k
 RR4 pr4 nr4 10k
 RR5 pr5 nr5 10k
 RR6 pr6 nr6 10k
+RM0 pm0 md0 10k
+RM1 pm1 md1 10k
 
 * ---------------------------------------------------------------------------
 * channel and electrode load
 * ---------------------------------------------------------------------------
 XDUT vddh vdd 0 we re vcm vth iref en clk start c0 c1 c2 c3 c4 c5
-+ ns0 ns1 ns2 ns3 ns4 ns5 ng0 ng1 ng2 ng3 ng4 ng5 nr0 nr1 nr2 nr3 nr4 nr5 nr6 trip busy kpc_channel
++ ns0 ns1 ns2 ns3 ns4 ns5 ng0 ng1 ng2 ng3 ng4 ng5 nr0 nr1 nr2 nr3 nr4 nr5 nr6 md0 md1
++ trip busy kpc_channel
 CTR  trip 0 50f
 CBY  busy 0 50f
 CDW  we tw 120n

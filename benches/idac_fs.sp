@@ -46,42 +46,7 @@ CWE      iout      vss       1p
 
 .control
 dc vhold -0.02 2.22 0.005
-
-* IOUT is 6 mV above the source at full scale, so only points inside the range count
-let iout_ua = i(vhold) * 1e6
-let inside = (v(iout) ge 0) and (v(iout) le 2.2)
-let count = mean(inside) * length(inside)
-let high_mask = iout_ua * inside - 1e6 * (1 - inside)
-let low_mask = iout_ua * inside + 1e6 * (1 - inside)
-
-* range ends
-let fs_0v_ua = -1
-let fs_2v2_ua = -1
-meas dc fs_0v_ua find iout_ua when v(iout)=0
-meas dc fs_2v2_ua find iout_ua when v(iout)=2.2
-
-if (fs_0v_ua lt 0) or (fs_2v2_ua lt 0) or (count lt 400)
-  echo "Error: idac_fs found no full-scale current at an end of the range"
-else
-  let fs_min_ua = vecmin(low_mask)
-  let fs_max_ua = vecmax(high_mask)
-  if fs_0v_ua lt fs_min_ua
-    let fs_min_ua = fs_0v_ua
-  end
-  if fs_2v2_ua lt fs_min_ua
-    let fs_min_ua = fs_2v2_ua
-  end
-  if fs_0v_ua gt fs_max_ua
-    let fs_max_ua = fs_0v_ua
-  end
-  if fs_2v2_ua gt fs_max_ua
-    let fs_max_ua = fs_2v2_ua
-  end
-  echo "fs_min_ua = $&fs_min_ua"
-  echo "fs_max_ua = $&fs_max_ua"
-  echo "fs_0v_ua = $&fs_0v_ua"
-  echo "fs_2v2_ua = $&fs_2v2_ua"
-end
+.include idac_fs_measure.inc
 .endc
 
 .end

@@ -60,23 +60,6 @@ CWEB     outb      0         1p
 set num_threads=1
 save i(vholda) i(vholdb) refen cellon
 tran 5n 32u 0 20n
-
-* charge of the first STIM period over its length, from the cells' edge
-let ia_ua = i(vholda)*1e6
-let ib_ua = i(vholdb)*1e6
-meas tran t_cells when v(cellon)=0.6 rise=1
-let t_end = t_cells + 10u
-meas tran first_0v_avg avg ia_ua from=$&t_cells to=$&t_end
-meas tran first_2v2_avg avg ib_ua from=$&t_cells to=$&t_end
-meas tran last_0v find ia_ua at=$&t_end
-meas tran last_2v2 find ib_ua at=$&t_end
-let first_0v_ua = first_0v_avg
-let first_2v2_ua = first_2v2_avg
-let end_0v_ua = last_0v
-let end_2v2_ua = last_2v2
-print first_0v_ua
-print first_2v2_ua
-print end_0v_ua
-print end_2v2_ua
+.include idac_wake_measure.inc
 .endc
 .end

@@ -9,6 +9,7 @@
 .param nstim = 30
 .param ngap = 20
 .param nrec = 100
+.param mode = 0
 .param nclk = 3
 .param clk_stop_high = 0
 .param start1 = 1
@@ -23,14 +24,6 @@
 .control
 save we re tw tr xdut.clklost
 tran 100n 1m 0 2u
-let diff = v(we) - v(re)
-let vc = v(we) - v(tw) + v(tr) - v(re)
-meas tran lost_at when v(xdut.clklost)=0.6 rise=1
-meas tran idle_mean avg diff from=990u to=1000u
-meas tran vc_end find vc at=1000u
-let idle_offset_mv = idle_mean*1e3
-let vc_end_mv = vc_end*1e3
-let lost_us = lost_at*1e6
-print idle_offset_mv vc_end_mv lost_us
+.include idle_measure.inc
 .endc
 .end

@@ -3,6 +3,11 @@ loop: clamp loop phase margin and sampled clamp pole
 * loop.sp    clamp loop gain and sampled clamp pole
 * ============================================================================
 
+* settle = 1 runs the sampled clamp to 192 us for its settled held error,
+* about five times the cost of the default run.
+.param settle = 0
+.csparam settle = {settle}
+
 * ---------------------------------------------------------------------------
 * supplies and references
 * ---------------------------------------------------------------------------
@@ -17,6 +22,7 @@ RCMS  vcms   vcm    10
 * EN comes from VDD through the pad. The second copy shares the first one's
 * level-shifted enable, and its own clear and VDD-good outputs are left open.
 RON   vdd    vonr   1k
+CON   vonr   0      1p
 ROFF  voff   0      1k
 XLEN  vddh vdd 0 vonr clrh enh enhb kpc_ls
 XBA   vddh vdd 0 vonr enh enhb aibn vlcma clrh vgooda kpc_bias
@@ -35,7 +41,7 @@ XLREG vddh vdd 0 voff clrh sreg  sregb  kpc_ls
 XLLNA vddh vdd 0 vonr clrh aslin aslinb kpc_ls
 XLSHA vddh vdd 0 vonr clrh ash   ashb   kpc_ls
 XOTAA vddh 0 ainp vcm aota aibn enh enhb acc kpc_ota
-XSWA  vddh 0 awe are vcm aota avh nd ndb sreg sregb srecm srecmb aslin aslinb ash ashb voff acc kpc_hvsw
+XSWA  vddh 0 awe are vcm aota avh nd sreg srecm aslin aslinb ash ashb voff acc kpc_hvsw
 VINJ  ainp   avh    dc 0 ac 1
 
 * electrode load
@@ -60,7 +66,7 @@ XLSHB vddh vdd 0 shin clrh bsh   bshb   kpc_ls
 XLLNB vddh vdd 0 lnin clrh bslin bslinb kpc_ls
 
 XOTAB vddh 0 bvh vcm bota bibn enh enhb bcc kpc_ota
-XSWB  vddh 0 bwe bre vcm bota bvh nd ndb sreg sregb srecm srecmb bslin bslinb bsh bshb voff bcc kpc_hvsw
+XSWB  vddh 0 bwe bre vcm bota bvh nd sreg srecm bslin bslinb bsh bshb voff bcc kpc_hvsw
 
 * electrode load
 CDLWB bwe    btw    120n
@@ -86,7 +92,11 @@ wrdata loop_gain.dat gain_db phase
 * ---------------------------------------------------------------------------
 * sampled clamp pole
 * ---------------------------------------------------------------------------
-tran 10n 42u 0 20n
+if settle = 1
+  tran 10n 192u 0 20n
+else
+  tran 10n 42u 0 20n
+end
 .include loop_measure.inc
 .endc
 .end

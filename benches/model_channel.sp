@@ -8,6 +8,7 @@
 .param nstim = 30
 .param ngap = 20
 .param nrec = 100
+.param mode = 0
 .param nclk = 1000
 .param clk_stop_high = 0
 .param start1 = 35u
@@ -16,11 +17,14 @@
 .param vc0 = 0
 .include channel_setup.inc
 
+.csparam code = {code}
+.csparam nstim = {nstim}
 .control
 set num_threads=1
-save we re tw tr xdut.hold_en
+save we re tw tr xdut.hold_en xdut.refen
 tran 50n 700u 0 500n
 let vc = v(we) - v(tw) + v(tr) - v(re)
 wrdata model_channel.dat vc v(xdut.hold_en)
+.include stim_charge_measure.inc
 .endc
 .end

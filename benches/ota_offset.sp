@@ -20,6 +20,7 @@ RCMS  vcms   vcm    10
 * The G probe's copy shares the enable, and its clear and VDD-good outputs
 * are left open.
 RON   vdd    vonr   1k
+CON   vonr   0      1p
 ROFF  voff   0      1k
 XLEN  vddh vdd 0 vonr clrh enh enhb kpc_ls
 XBD   vddhb vddb 0 vonr enh enhb ibd vlcm clrh vgood kpc_bias
@@ -39,7 +40,7 @@ XLREG vddh vdd 0 voff clrh sreg  sregb  kpc_ls
 * OTA in the continuous clamp
 * ---------------------------------------------------------------------------
 XDUT  vddho 0 vh vcm ota ibn enh enhb cc kpc_ota
-XSW   vddh 0 we re vcm ota vh nd ndb sreg sregb srecm srecmb slin slinb sh shb voff cc kpc_hvsw
+XSW   vddh 0 we re vcm ota vh nd sreg srecm slin slinb sh shb voff cc kpc_hvsw
 
 * electrode load
 CDLW  we     tw     120n
@@ -59,24 +60,6 @@ COUTG outg   0      20f
 
 .control
 set num_threads=1
-op
-let offset_mv = 1000*(v(we)-v(vcm))
-let idd_ua    = 1e6*i(vidd)
-let ibias_ua  = 1e6*i(vibd)
-let ib_vddh_ua = 1e6*i(vibh)
-let ib_vdd_ua  = 1e6*i(vibl)
-print offset_mv
-print idd_ua
-print ibias_ua ib_vddh_ua ib_vdd_ua
-
-dc vstep -1m 1m 1m
-let isink = -i(vhold)
-let g_ms  = 1000*(isink[2]-isink[0])/2e-3
-print g_ms
-
-* wide sweep for the model's first-stage gain and current limits
-dc vstep -100m 100m 1m
-let isink = -i(vhold)
-wrdata ota_gain.dat v(xg.x) isink
+.include ota_offset_measure.inc
 .endc
 .end

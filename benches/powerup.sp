@@ -29,11 +29,12 @@ VCK  ck0 0 pulse(0 {vdd} 2u 5n 5n 1u 10u)
 XCK1 ck1 ck0 vdd 0 sg13g2_inv_1
 XCK2 clk ck1 vdd 0 sg13g2_inv_2
 REN  vdd en 1k
+CEN  en 0 1p
 RST  start 0 10k
 RHI  hi vdd 10k
 RLO  lo 0 10k
 XDUT vddh vdd 0 wed re vcm vth iref en clk start hi hi hi hi hi hi
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo trip busy kpc_channel
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo trip busy kpc_channel
 CTR  trip 0 50f
 CBY  busy 0 50f
 

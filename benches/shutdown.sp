@@ -21,10 +21,11 @@ VCK  ck0 0 pulse(0 {vdd} 2u 5n 5n 1u 10u)
 XCK1 ck1 ck0 vdd 0 sg13g2_inv_1
 XCK2 clk ck1 vdd 0 sg13g2_inv_2
 REN  en 0 1k
+CEN  en 0 1p
 RST  start 0 10k
 RLO  lo 0 10k
 XDUT vddh vdd 0 we re vcm vth iref en clk start lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo trip busy kpc_channel
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo trip busy kpc_channel
 CTR  trip 0 50f
 CBY  busy 0 50f
 
@@ -43,11 +44,6 @@ RTIE tw vcm 1G
 .option rshunt=1e12 cshunt=1e-16
 .control
 tran 20n 40u 0 500n
-meas tran ih avg vddh#branch from=20u to=40u
-meas tran il avg vdd#branch from=20u to=40u
-let i_off_ua = -(ih + il)*1e6
-let i_off_vddh_ua = -ih*1e6
-let i_off_vdd_ua = -il*1e6
-print i_off_ua i_off_vddh_ua i_off_vdd_ua
+.include shutdown_measure.inc
 .endc
 .end

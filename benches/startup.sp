@@ -13,6 +13,7 @@ VDD  vdd  0 pwl(0 0 1u 0 11u {vdd})
 
 * EN follows VDD through the pad
 REA  vdd ena 1k
+CEA  ena 0 1p
 XLEA vddh vdd 0 ena clrha enha enhba kpc_ls
 XBA  vddh vdd 0 ena enha enhba iba vlcma clrha vgooda kpc_bias
 VMA  iba ibna 0
@@ -53,30 +54,6 @@ COC  outc 0 1p
 * shifter through its regenerative flip in one step (the design notes,
 * section 3.4).
 tran 20n 100u 0 20n
-let ia = -vma#branch
-let ib = -vmb#branch
-meas tran ia_end avg ia from=90u to=100u
-meas tran ib_end avg ib from=90u to=100u
-let erra = abs(ia/ia_end - 1)
-let errb = abs(ib/ib_end - 1)
-meas tran ten_a when v(ena)=0.6 rise=1
-meas tran ten_b when v(enb)=0.6 rise=1
-meas tran tset_a when erra=0.02 cross=last
-meas tran tset_b when errb=0.02 cross=last
-let t_start_ramp_us = (tset_a - ten_a)*1e6
-let t_start_late_us = (tset_b - ten_b)*1e6
-let t_start_us = max(t_start_ramp_us, t_start_late_us)
-let ibias_ua = ia_end*1e6
-print t_start_ramp_us t_start_late_us t_start_us ibias_ua
-
-* VDD-good threshold and the clear's margin
-meas tran vddh_up find v(vddh) at=14u
-let half = vddh_up/2
-meas tran t_good when v(clrhc)=$&half fall=1 td=15u
-meas tran t_flip when v(flipc)=$&half rise=1 td=15u
-meas tran vgood_v find v(vddc) at=t_good
-meas tran ls_flip_v find v(vddc) at=t_flip
-let clear_margin_mv = 1000*(ls_flip_v - vgood_v)
-print vgood_v ls_flip_v clear_margin_mv
+.include startup_measure.inc
 .endc
 .end

@@ -12,6 +12,7 @@
 .param nstim = 10
 .param ngap = 2
 .param nrec = 40
+.param mode = 0
 .param nclk = {stop_case == 1 ? 20 : (stop_case == 2 ? 24 : 19)}
 .param clk_stop_high = {stop_case == 3 ? 1 : 0}
 .param start1 = 35u
@@ -23,9 +24,12 @@
 * ---------------------------------------------------------------------------
 * run and figures
 * ---------------------------------------------------------------------------
+.csparam code = {code}
+.csparam nstim = {nstim}
 .control
-save we re tw tr xdut.hold_en xdut.clklost
+save we re tw tr xdut.hold_en xdut.refen xdut.clklost
 tran 50n 800u 0 1u
 .include stopclk_measure.inc
+.include stim_charge_measure.inc
 .endc
 .end

@@ -30,8 +30,8 @@ XLOFF vddh vdd 0 voff clrh soff  soffb  kpc_ls
 * slewing path: ND on WE, S_RECM on RE
 * ---------------------------------------------------------------------------
 * 0.55 mA is the mean slewing current from V_C = 0.65 V to the trip.
-XSWA  vddh 0 awe are vcm aota avh nd ndb soff soffb srecm srecmb soff soffb
-+ soff soffb soff acc kpc_hvsw
+XSWA  vddh 0 awe are vcm aota avh nd soff srecm soff soffb soff soffb soff acc
++ kpc_hvsw
 ISLA  vddh   awe    0.55m
 ISLB  are    0      0.55m
 
@@ -40,8 +40,8 @@ ISLB  are    0      0.55m
 * ---------------------------------------------------------------------------
 * 0.3 mA is the passive recharge current at V_C = 0.65 V, 0.13 mA the bench
 * stimulus.
-XSWB  vddh 0 bwe bre vcm bota bvh soff soffb sreg sregb soff soffb soff soffb
-+ soff soffb sidle bcc kpc_hvsw
+XSWB  vddh 0 bwe bre vcm bota bvh soff sreg soff soff soffb soff soffb sidle bcc
++ kpc_hvsw
 ISLC  vddh   bwe    0.3m
 ISLD  vddh   bre    0.13m
 COTA  aota   0      20f
@@ -53,10 +53,6 @@ COTB  bota   0      20f
 .control
 set num_threads=1
 op
-let r_nd_ohm   = v(awe)/0.55e-3
-let r_recm_ohm = (v(vcms)-v(are))/0.55e-3
-let r_idle_ohm = (v(bwe)-v(vcms))/0.3e-3
-let r_reg_ohm  = v(bre)/0.13e-3
-print r_nd_ohm r_recm_ohm r_idle_ohm r_reg_ohm
+.include switches_measure.inc
 .endc
 .end

@@ -41,18 +41,19 @@ START                         in     1.2 V    starts one stimulus and recovery
 CODE[5:0]                     in     1.2 V    stimulus amplitude in 10 uA steps
 NSTIM[5:0], NGAP[5:0]         in     1.2 V    pulse and gap lengths in clock periods
 NREC[6:0]                     in     1.2 V    recovery length from t0 in clock periods
+MODE[1:0]                     in     1.2 V    recovery after the gap (3.1)
 TRIP, BUSY                    out    1.2 V    handover seen, sequence running
 ============================= ====== ======== ==============================================
 
-START is asynchronous. It is sampled at every rising CLK edge in IDLE, so it
-must stay high across one rising edge (the benches hold it for 10 us). A
-START edge close to a rising edge starts the sequence at that edge or at the
-next one, and the trip register is cleared in either case. The sequence opens
-with one PREP period, so STIM starts one period after the edge that took
-START. START held high starts a new
-sequence after one IDLE period. START while BUSY is high is ignored. CODE,
-NSTIM, NGAP and NREC must be stable from the START edge until BUSY falls. A
-length of 0 counts as one period.
+START is asynchronous. It is sampled by a single flop at every rising CLK
+edge in IDLE, so it must stay high across one rising edge (the benches hold it
+for 10 us). A START edge close to a rising edge starts the sequence at that
+edge or at the next one, and the trip register is cleared in either case. The
+sequence opens with one PREP period, so STIM starts one period after the edge
+that took START. START held high starts a new sequence after one IDLE period.
+START while BUSY is high is ignored. CODE, NSTIM, NGAP, NREC and MODE must be
+stable from the START edge until BUSY falls. A length of 0 counts as one
+period.
 
 The benches feed VCM through 10 ohm with 100 nF of decoupling, VTH through
 1 kohm, IREF from a 10 uA sink with 10 Mohm in parallel, and every logic pin
@@ -70,22 +71,43 @@ good threshold (0.61 to 0.79 V over the crossings) or a lost clock reset it to
 IDLE asynchronously. In IDLE and OFF (EN low) S_IDLE holds WE and S_RECM
 holds RE at VCM. Both are decoded from the sequencer state, so a lost clock or
 EN low leaves the electrode pair shorted through the spread resistance and the
-switches (time constant about 130 us). TRIP is cleared when PREP begins, and
-again one period after STIM begins. The IDAC reference is on in PREP and STIM
-only, so it settles for one period before the first cell turns on and draws
-nothing from VDDH in IDLE and recovery.
+switches (time constant about 130 us). TRIP is held cleared through PREP. The
+IDAC reference is on in PREP and STIM only, so it settles for one period
+before the first cell turns on and draws nothing from VDDH in IDLE and
+recovery.
 
-======= ============ ===================== ===================== ==============
-State   RE           WE                    Clamp OTA             Comparator
-======= ============ ===================== ===================== ==============
-OFF     VCM          VCM through S_IDLE    bias off              clocks gated
-IDLE    VCM          VCM through S_IDLE    biased, disconnected  idle
-PREP    VCM          VCM through S_IDLE    biased, disconnected  idle
-STIM    VSS          IDAC, CODE cells on   disconnected          idle
-GAP     VSS          open                  disconnected          idle
-SLEW    VCM          ND in drive window    C_H tracks in phase   every period
-CLAMP   VCM          OTA in drive window   C_H tracks in phase   idle
-======= ============ ===================== ===================== ==============
+MODE selects the recovery that follows GAP, as the table below gives. In
+every mode t0 comes 10 us × (1 + NSTIM + NGAP) after the edge that took START.
+Only SLEW compares and sets TRIP, so TRIP stays low in MODE 01 and 10.
+
+====== ========================== =============================================
+MODE   Recovery                   States from t0
+====== ========================== =============================================
+00     slewing, then clamp        SLEW until the trip, then CLAMP
+01     clamp from t0              CLAMP
+10     passive recharge           PASSIVE
+11     as 00                      SLEW until the trip, then CLAMP
+====== ========================== =============================================
+
+The sequencer's outputs follow the state as the next table gives. ND and
+S_LIN close only in the drive window of each period (3.2).
+
+======= ============ ===================== ===================== ============== ===== ==== =======
+State   RE           WE                    Clamp OTA             Comparator     BUSY  REF  TRIP
+======= ============ ===================== ===================== ============== ===== ==== =======
+OFF     VCM          VCM through S_IDLE    bias off              clocks gated   low   off  low
+IDLE    VCM          VCM through S_IDLE    biased, disconnected  idle           low   off  held
+PREP    VCM          VCM through S_IDLE    biased, disconnected  idle           high  on   low
+STIM    VSS          IDAC, CODE cells on   disconnected          idle           high  on   low
+GAP     VSS          open                  disconnected          idle           high  off  low
+SLEW    VCM          ND in drive window    C_H tracks in phase   every period   high  off  rises
+CLAMP   VCM          OTA in drive window   C_H tracks in phase   idle           high  off  by MODE
+PASSIVE VCM          VCM through S_IDLE    biased, disconnected  idle           high  off  low
+======= ============ ===================== ===================== ============== ===== ==== =======
+
+TRIP is high in CLAMP after SLEW (MODE 00 and 11) and low in CLAMP from t0
+(MODE 01). In the period where TRIP rises, the OTA already drives the drive
+window.
 
 3.2 Recovery period
 -------------------

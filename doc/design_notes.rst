@@ -957,8 +957,10 @@ CC. The switch bank joins CC to WE, the electrode side of S_LIN, while S_LIN
 is closed, and to VCM otherwise, through two 1u/0.45u hv NMOS switches driven
 by S_LIN's level shifter. With S_LIN closed the capacitor is a Miller
 capacitor around the output sink. With S_LIN open it returns to a quiet node,
-as the VSS return did, so the ND edges of SLEW never reach x, and at every
-changeover both ends sit within millivolts of VCM. Returned to OUT, the
+as the VSS return did, so the ND edges of SLEW never reach x. The
+changeovers are not quiet: WE steps by about -110 mV at the handover and by
+up to -0.48 V when S_LIN opens at the sink limit, and x takes about 0.9 of
+each step through the capacitor. Returned to OUT, the
 capacitor would be kicked at every S_LIN closure, because OUT rests at a rail
 while S_LIN is open.
 
@@ -1007,13 +1009,17 @@ capacitance of the table below). Every run met the phase rows, the timer
 stayed between 11.03 and 27.88 us, and the flag stayed below 0.9 % of VDD
 while CLK ran.
 
-The measurements inside the benches moved into include files
+The measurements that the rows read are kept in include files
 (``benches/*_measure.inc``) that both the bench and the test decks of
-``tests/cases/`` read. Each refuses a missing or invalid input with an error
-and a non-zero exit, and ``make test`` runs known-answer cases with the worst
-value first and last and planted slips in copies of each file
-(``tests/mutants_bench/``). The settling script's tests gained disturbances
-on both sides of the 600 us window and a signed excursion inside it.
+``tests/cases/`` read, for every deck bench except the idle bench, whose
+offset is still measured inside its deck. The comp_trip bench runs the
+search of ``latch_offset_measure.inc``, and the channel-type benches share
+``stim_charge_measure.inc`` for the delivered pulse. Each include refuses a
+missing or invalid input with an error and a non-zero exit, and ``make test``
+runs known-answer cases with the worst value first and last and planted
+slips in copies of each file (``tests/mutants_bench/``). The settling
+script's tests gained disturbances on both sides of the 600 us window and a
+signed excursion inside it.
 
 .. list-table::
    :header-rows: 1

@@ -423,3 +423,126 @@ one Icarus run.
        the new netlist.
      - signoff's faults check on loop_pm; x between 0.049 and 2.99 V in the
        channel and compliance runs (the design notes, section 8).
+
+8. Landing review of the model and the compensation return
+==========================================================
+
+The release with the Miller return was read against the specification with a
+loop bench, loop mismatch runs, an Icarus bench of the sequencer with forced
+captures, a Yosys synthesis, the project's own tests, planted slips on copies,
+and the switches, loop and startup benches. The table gives each case, its fix
+and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - START set two state bits (IDLE 000, PREP 101), so a START edge inside
+       one flop's capture window but not the other's left CLAMP with no
+       stimulus or STIM without its reference lead.
+     - serious
+     - One prep flop, set by IDLE and START, is the only flop that samples
+       START. The state register enters STIM from it one period later, and it
+       holds the trip register cleared through PREP. t0 keeps its place.
+     - Seq bench case with START taken one edge late; row start_flops (flops
+       of the synthesized netlist that START reaches, exactly one); the
+       channel rows of CI.
+   * - G2
+     - hold_en taken from clamp_en stopped kpc_clkgen's delay line in SLEW,
+       yet the seq bench passed, because the model's phases ignored HOLDEN;
+       RE open in GAP and a one-flop reset release passed as well.
+     - serious
+     - The model's phases are gated by HOLDEN and CMPEN as kpc_clkgen's are,
+       and the bench checks every sequencer output against the state table
+       in every period of every mode, and the reset release edge.
+     - Planted RTL slips in ``tests/mutants_rtl/`` (the three of this case,
+       a second START flop and two mode slips), each caught by the seq bench
+       in ``make test``.
+   * - G3
+     - A misspelt or garbled model parameter left the model on its default
+       while the report printed the block figure.
+     - moderate
+     - The model prints every value that it used, and the model bench fails
+       on a differing, unprinted, missing or warned value.
+     - Tests of that check with a misspelt, a missing and a garbled
+       parameter on the real model, and planted slips of it.
+   * - G4
+     - The ND fault moved no model figure in what signoff runs.
+     - moderate
+     - A model-only bench (block runs and the Icarus model, no transistor
+       channel) at every corner, with a row on the model's slewing drive.
+     - Row model_slew_drive; the ND fault caught on it by signoff's faults
+       check at every corner.
+   * - G5
+     - Measurements inside the decks had no tests, two binding rows among
+       them; max turned to min in the startup deck passed ``make test``.
+     - serious
+     - Every measurement that a row reads is in an include with known-answer
+       cases and planted slips; comp_trip uses the tested latch search.
+     - ``make test`` (bench measures and their slips).
+   * - G6
+     - The model's DC record echoed its input: the clamp offset came from the
+       continuous clamp's operating point.
+     - minor
+     - The model takes the sampled clamp's settled held error from the loop
+       bench at its corner, and the model bench prints the model's and the
+       transistors' V_C at the end of its run side by side.
+     - The model bench's printed figures.
+
+The minor findings were handled as follows. The compensation-return comment
+and the design notes now state the measured steps at the handover. The
+channel and past-compliance runs were probed for the OTA's tail against x:
+the drain-well junction of the input device stays reverse-biased (design
+notes, section 9). Every bench that drives EN through the 1 kohm pad now
+gives it the clkgen bench's 1 pF as well. The 40-sample held-error table is
+read settled and rerun at the three corners with the Miller return.
+
+9. Review of the offset calibration plan
+========================================
+
+The plan of the clamp's offset calibration was checked against the landed
+design with a DC bench of the OTA at three corners and a transient of the
+calibration configuration at tt and ff_hot. The plan was fixed as the table
+gives. The calibration is not built yet, so none of these has a covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Id
+     - Failing case
+     - Fix in the plan
+     - To be covered by
+   * - H1
+     - Calibration after EN low or a lost clock runs on a charged electrode
+       and discharges it through S_IDLE, so the trim ends up to 4.2 mV off
+       or saturates.
+     - Calibration after power-on only; S_RECM open during it; the trim
+       survives EN low and a lost clock.
+     - A calibration bench with V_C at 0, 0.65 V and 1.0 V that must give
+       one code.
+   * - H2
+     - Calibration swallows the benches' START and moves t0, so the residual
+       rows read an uncharged electrode and pass.
+     - A READY output; a START seen during calibration is held and served
+       after it; S_H driven by a calibration enable, not HOLDEN.
+     - Rows delivered_pulse and its bench variants (built); a START during
+       calibration in the seq bench.
+   * - H3
+     - Calibration in every channel-type run and a trim of one device a unit
+       cost 10 to 29 and about 27 CPU minutes against the budget.
+     - A CALEN strap that the channel benches hold low; one short
+       calibration bench; one trim device a bit; the decision read at the
+       CLK rise.
+     - CI's measured time.
+   * - H4
+     - An inverter detector balances the clamp at its threshold, 0.04 to
+       0.22 mV from the balance at VCM.
+     - A small hv differential stage that compares the OTA output with VCM.
+     - The calibration bench's pedestal.

@@ -5,7 +5,7 @@
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + NSTIM0 NSTIM1 NSTIM2 NSTIM3 NSTIM4 NSTIM5
 + NGAP0 NGAP1 NGAP2 NGAP3 NGAP4 NGAP5
-+ NREC0 NREC1 NREC2 NREC3 NREC4 NREC5 NREC6
++ NREC0 NREC1 NREC2 NREC3 NREC4 NREC5 NREC6 MODE0 MODE1
 + TRIP BUSY
 
 * ---------------------------------------------------------------------------
@@ -41,14 +41,14 @@ XLSS2 VDDH VDD VSS s2 clrh s2_h s2_hb kpc_ls
 * clamp OTA and switch bank
 * ---------------------------------------------------------------------------
 XOTA  VDDH VSS vh VCM ota ibota enh enhb cc kpc_ota
-XSW   VDDH VSS WE RE VCM ota vh nd_h nd_hb sreg_h sreg_hb srecm_h srecm_hb
-+ slin_h slin_hb sh_h sh_hb sidle_h cc kpc_hvsw
-XLSND VDDH VDD VSS ndon clrh nd_h nd_hb kpc_ls
-XLSRG VDDH VDD VSS re_vss clrh sreg_h sreg_hb kpc_ls
-XLSRC VDDH VDD VSS re_vcm clrh srecm_h srecm_hb kpc_ls
+XSW   VDDH VSS WE RE VCM ota vh nd_h sreg_h srecm_h slin_h slin_hb sh_h sh_hb sidle_h cc
++ kpc_hvsw
+XLSND VDDH VDD VSS ndon clrh nd_h kpc_lsn
+XLSRG VDDH VDD VSS re_vss clrh sreg_h kpc_lsn
+XLSRC VDDH VDD VSS re_vcm clrh srecm_h kpc_lsn
 XLSLN VDDH VDD VSS linon clrh slin_h slin_hb kpc_ls
 XLSSH VDDH VDD VSS phish clrh sh_h sh_hb kpc_ls
-XLSID VDDH VDD VSS we_vcm clrh sidle_h sidle_hb kpc_ls
+XLSID VDDH VDD VSS we_vcm clrh sidle_h kpc_lsn
 
 * ---------------------------------------------------------------------------
 * phases
@@ -66,15 +66,15 @@ XCLK VDD VSS EN CLK slew_en clamp_en cmp_en hold_en phisc phish rstt s2 latch
 * time step from collapsing at clock and switch events.
 XBTR tripb tripc VDD VSS sg13g2_buf_1
 XBCK clkd  CLK   VDD VSS sg13g2_buf_1
-ADIN [NREC6 NREC5 NREC4 NREC3 NREC2 NREC1 NREC0 NGAP5 NGAP4 NGAP3 NGAP2 NGAP1
+ADIN [MODE1 MODE0 NREC6 NREC5 NREC4 NREC3 NREC2 NREC1 NREC0 NGAP5 NGAP4 NGAP3 NGAP2 NGAP1
 + NGAP0 NSTIM5 NSTIM4 NSTIM3 NSTIM2 NSTIM1 NSTIM0 CODE5 CODE4 CODE3 CODE2 CODE1
 + CODE0 tripb START clklost vgood EN strobe clkd]
-+ [d_nrec6 d_nrec5 d_nrec4 d_nrec3 d_nrec2 d_nrec1 d_nrec0 d_ngap5 d_ngap4 d_ngap3
++ [d_mode1 d_mode0 d_nrec6 d_nrec5 d_nrec4 d_nrec3 d_nrec2 d_nrec1 d_nrec0 d_ngap5 d_ngap4 d_ngap3
 + d_ngap2 d_ngap1 d_ngap0 d_nstim5 d_nstim4 d_nstim3 d_nstim2 d_nstim1 d_nstim0 d_code5
 + d_code4 d_code3 d_code2 d_code1 d_code0 d_trip d_start d_lost d_vgood d_en
 + d_strobe d_clk] kpc_seq_in
 .model kpc_seq_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
-ASEQ [d_nrec6 d_nrec5 d_nrec4 d_nrec3 d_nrec2 d_nrec1 d_nrec0 d_ngap5 d_ngap4 d_ngap3
+ASEQ [d_mode1 d_mode0 d_nrec6 d_nrec5 d_nrec4 d_nrec3 d_nrec2 d_nrec1 d_nrec0 d_ngap5 d_ngap4 d_ngap3
 + d_ngap2 d_ngap1 d_ngap0 d_nstim5 d_nstim4 d_nstim3 d_nstim2 d_nstim1 d_nstim0 d_code5
 + d_code4 d_code3 d_code2 d_code1 d_code0 d_trip d_start d_lost d_vgood d_en
 + d_strobe d_clk]

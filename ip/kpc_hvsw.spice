@@ -1,7 +1,7 @@
 * ============================================================================
 * kpc_hvsw.spice    electrode switch bank and hold capacitor
 * ============================================================================
-.subckt kpc_hvsw VDDH VSS WE RE VCM OTA VH ND NDB SREG SREGB SRECM SRECMB SLIN SLINB SH SHB SIDLE CC
+.subckt kpc_hvsw VDDH VSS WE RE VCM OTA VH ND SREG SRECM SLIN SLINB SH SHB SIDLE CC
 
 * slewing pull-down ND
 * 40 um gives about 40 ohm at ss_cold, well inside the 100 ohm budget
@@ -24,8 +24,9 @@ XMIDL WE SIDLE VCM VSS sg13_hv_nmos w=60u l=0.45u ng=12
 XMLIN OTA SLIN WE VSS sg13_hv_nmos w=6u l=0.45u ng=2
 
 * return of the OTA's compensation capacitor, switched with S_LIN
-* Both ends sit within millivolts of VCM in CLAMP, so the changeover barely
-* kicks x. A few kohm on puts the zero with 1.35 pF far above the crossing.
+* WE steps by about -110 mV at the handover and by up to -0.48 V when S_LIN
+* opens at the sink limit, and x takes about 0.9 of each step through C_C.
+* A few kohm on puts the zero with 1.35 pF far above the crossing.
 XMCCW CC SLIN  WE  VSS sg13_hv_nmos w=1u l=0.45u
 XMCCV CC SLINB VCM VSS sg13_hv_nmos w=1u l=0.45u
 

@@ -11,8 +11,8 @@
 //   switches    on-resistances, the VCM source impedance included
 //
 // Every switch opens while VDD is not good, as the level-shifter clear does.
-// With passive set, recovery closes S_IDLE in place of ND and the clamp
-// (passive recharge on the same load, for comparison).
+// MODE selects the recovery in the sequencer itself, so passive recharge
+// (MODE 10) runs the same RTL as the active modes.
 `timescale 1ns/1ps
 module kpc_model (
   input  logic       clk,
@@ -23,7 +23,7 @@ module kpc_model (
   input  logic [5:0] nstim,
   input  logic [5:0] ngap,
   input  logic [6:0] nrec,
-  input  logic       passive,
+  input  logic [1:0] mode,
   output logic       trip,
   output logic       busy,
   output logic [6:0] cells,
@@ -64,13 +64,32 @@ module kpc_model (
     void'($value$plusargs("t_drive=%f", u_phases.t_drive));
     void'($value$plusargs("t_lin=%f", u_phases.t_lin));
     void'($value$plusargs("t_lost=%f", u_phases.t_lost));
+
+    // every value in use, so that the caller can check what arrived
+    $display("used v_tr = %.17g", v_tr);
+    $display("used v_os_latch = %.17g", v_os_latch);
+    $display("used v_os_ota = %.17g", v_os_ota);
+    $display("used gm2 = %.17g", gm2);
+    $display("used a1 = %.17g", a1);
+    $display("used i_source = %.17g", i_source);
+    $display("used i_sink_max = %.17g", i_sink_max);
+    $display("used i_lsb = %.17g", i_lsb);
+    $display("used r_nd = %.17g", u_load.r_nd);
+    $display("used r_idle = %.17g", u_load.r_idle);
+    $display("used r_reg = %.17g", u_load.r_reg);
+    $display("used r_recm = %.17g", u_load.r_recm);
+    $display("used t_strobe = %.17g", u_phases.t_strobe);
+    $display("used t_drive = %.17g", u_phases.t_drive);
+    $display("used t_lin = %.17g", u_phases.t_lin);
+    $display("used t_lost = %.17g", u_phases.t_lost);
   end
 
   // ---------------------------------------------------------------------------
   // sequencer and phases
   // ---------------------------------------------------------------------------
-  logic       strobe, clki, nd_on, lin_on, trip_in;
+  logic       strobe, clki, cmp_sample, hold_sample, nd_on, lin_on, trip_in;
   logic       re_vss, re_vcm, slew_en, clamp_en, cmp_en, hold_en, we_vcm, ref_en, ref_on;
+  logic       recovery;
   logic [6:0] cell_on;
 
   kpc_seq u_seq (
@@ -85,6 +104,7 @@ module kpc_model (
     .nstim    (nstim),
     .ngap     (ngap),
     .nrec     (nrec),
+    .mode     (mode),
     .re_vss   (re_vss),
     .re_vcm   (re_vcm),
     .cell_on  (cell_on),
@@ -99,17 +119,24 @@ module kpc_model (
   );
 
   kpc_phases_model u_phases (
-    .clk      (clk),
-    .en       (en),
-    .cmp_en   (cmp_en),
-    .slew_en  (slew_en),
-    .clamp_en (clamp_en),
-    .clki     (clki),
-    .strobe   (strobe),
-    .nd_on    (nd_on),
-    .lin_on   (lin_on),
-    .clk_lost (clk_lost)
+    .clk         (clk),
+    .en          (en),
+    .hold_en     (hold_en),
+    .cmp_en      (cmp_en),
+    .slew_en     (slew_en),
+    .clamp_en    (clamp_en),
+    .clki        (clki),
+    .cmp_sample  (cmp_sample),
+    .hold_sample (hold_sample),
+    .strobe      (strobe),
+    .nd_on       (nd_on),
+    .lin_on      (lin_on),
+    .clk_lost    (clk_lost)
   );
+
+  // recovery in every mode: busy, RE on VCM and the reference off, which
+  // leaves out IDLE, PREP, STIM and GAP
+  assign recovery = busy & re_vcm & ~ref_en;
 
   // ---------------------------------------------------------------------------
   // switches, held open until VDD is good
@@ -117,9 +144,9 @@ module kpc_model (
   assign cells  = vgood ? cell_on : 7'd0;
   assign s_reg  = vgood & re_vss;
   assign s_recm = vgood & re_vcm;
-  assign s_idle = vgood & (we_vcm | (passive & hold_en));
-  assign nd     = vgood & nd_on & ~passive;
-  assign s_lin  = vgood & lin_on & ~passive;
+  assign s_idle = vgood & we_vcm;
+  assign nd     = vgood & nd_on;
+  assign s_lin  = vgood & lin_on;
   assign ref_on = vgood & ref_en;
 
   // IDAC: three cells of 16 LSB and four binary cells, no current without
@@ -131,14 +158,18 @@ module kpc_model (
   // ---------------------------------------------------------------------------
   // sampling instant: comparator and held error
   // ---------------------------------------------------------------------------
+  // Both samples are taken at the falling CLK edge, and only where
+  // kpc_clkgen's delay line closed the sampling switches in the high phase.
+  // A comparison without its sample latches whatever the top plates held, so
+  // its decision is unknown.
   real v_held = 0.0;
   real i_clamp = 0.0;
 
   initial trip_in = 1'b0;
 
   always @(negedge clki) begin
-    if (cmp_en) trip_in = (u_load.vc_now() < v_tr + v_os_latch);
-    if (hold_en) begin
+    if (cmp_en) trip_in = cmp_sample ? (u_load.vc_now() < v_tr + v_os_latch) : 1'bx;
+    if (hold_sample) begin
       v_held  = u_load.vc_now();
       i_clamp = -clip(gm2 * a1 * (v_held - v_os_ota), -i_source, i_sink_max);
     end

@@ -13,6 +13,7 @@ module kpc_seq (
   input  logic [5:0] nstim,
   input  logic [5:0] ngap,
   input  logic [6:0] nrec,
+  input  logic [1:0] mode,
   output logic       re_vss,
   output logic       re_vcm,
   output logic [6:0] cell_on,
@@ -26,22 +27,24 @@ module kpc_seq (
   output logic       ref_en
 );
 
+  // PREP is not a state of this register but the prep flop below, taken
+  // with the register in IDLE.
   typedef enum logic [2:0] {
-    IDLE  = 3'd0,
-    PREP  = 3'd5,
-    STIM  = 3'd1,
-    GAP   = 3'd2,
-    SLEW  = 3'd3,
-    CLAMP = 3'd4
+    IDLE    = 3'd0,
+    STIM    = 3'd1,
+    GAP     = 3'd2,
+    SLEW    = 3'd3,
+    CLAMP   = 3'd4,
+    PASSIVE = 3'd6
   } state_t;
 
   state_t     state;
+  logic       prep;
   logic [6:0] count;
   logic [1:0] reset_sync;
   logic       rst_n;
   logic       recovering;
   logic       trip_q;
-  logic       trip_clear;
 
   // ---------------------------------------------------------------------------
   // Reset
@@ -59,12 +62,32 @@ module kpc_seq (
   assign rst_n = reset_sync[1];
 
   // ---------------------------------------------------------------------------
+  // START
+  // ---------------------------------------------------------------------------
+  // START is asynchronous at the pin, so this is the only flop that samples
+  // it. An edge in its setup window starts PREP at this clock edge or the
+  // next, and the state and trip registers follow the flop, never START.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) prep <= 1'b0;
+    else        prep <= (state == IDLE) & ~prep & start;
+
+  // ---------------------------------------------------------------------------
   // State and phase counter
   // ---------------------------------------------------------------------------
   logic [6:0] stim_len, gap_len, rec_len;
   assign stim_len = (nstim == 6'd0) ? 7'd1 : {1'b0, nstim};
   assign gap_len  = (ngap  == 6'd0) ? 7'd1 : {1'b0, ngap};
   assign rec_len  = (nrec  == 7'd0) ? 7'd1 : nrec;
+
+  // MODE is read only at the edge that ends GAP; from then on the state
+  // alone sets the outputs.
+  state_t recovery;
+  always_comb
+    case (mode)
+      2'b01:   recovery = CLAMP;
+      2'b10:   recovery = PASSIVE;
+      default: recovery = SLEW;
+    endcase
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -73,14 +96,10 @@ module kpc_seq (
     end else begin
       case (state)
         IDLE:
-          if (start) begin
-            state <= PREP;
+          if (prep) begin
+            state <= STIM;
             count <= 7'd1;
           end
-        PREP: begin
-          state <= STIM;
-          count <= 7'd1;
-        end
         STIM:
           if (count >= stim_len) begin
             state <= GAP;
@@ -88,15 +107,15 @@ module kpc_seq (
           end else count <= count + 7'd1;
         GAP:
           if (count >= gap_len) begin
-            state <= SLEW;
+            state <= recovery;
             count <= 7'd1;
           end else count <= count + 7'd1;
-        SLEW, CLAMP:
+        SLEW, CLAMP, PASSIVE:
           if (count >= rec_len) begin
             state <= IDLE;
             count <= 7'd1;
           end else begin
-            if (trip_q) state <= CLAMP;
+            if (state == SLEW && trip_q) state <= CLAMP;
             count <= count + 7'd1;
           end
         default: begin
@@ -113,24 +132,10 @@ module kpc_seq (
   // ---------------------------------------------------------------------------
   // Clocked by the strobe after LATCH, so SLEW hands over to CLAMP within the
   // same period, before the drive window opens. The strobe runs only in SLEW,
-  // so the register is cleared from the CLK domain when PREP begins; otherwise
-  // every pulse after the first would skip slewing.
-  // START is asynchronous at the pin, so an edge inside the setup window can
-  // enter PREP with the first clear missed. The second clear repeats it from a
-  // registered copy of STIM, a flop output that cannot glitch on SLEW to CLAMP.
-  logic stim_q;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      trip_clear <= 1'b0;
-      stim_q     <= 1'b0;
-    end else begin
-      trip_clear <= (state == IDLE) & start;
-      stim_q     <= (state == STIM);
-    end
-
+  // so the register is cleared through the whole PREP period by the prep
+  // flop; otherwise every pulse after the first would skip slewing.
   logic trip_rst_n;
-  assign trip_rst_n = rst_n & ~trip_clear & ~stim_q;
+  assign trip_rst_n = rst_n & ~prep;
 
   always_ff @(posedge strobe or negedge trip_rst_n)
     if (!trip_rst_n)                      trip_q <= 1'b0;
@@ -141,16 +146,16 @@ module kpc_seq (
   // ---------------------------------------------------------------------------
   assign re_vss   = en & ((state == STIM) | (state == GAP));
   // EN low resets to IDLE, so OFF shorts both electrodes to VCM like IDLE
-  assign re_vcm   = (state == IDLE) | (state == PREP) | recovering;
+  assign re_vcm   = (state == IDLE) | recovering | (state == PASSIVE);
   assign cell_on  = (state == STIM) ? {code[5] & code[4], code[5], code[5] | code[4], code[3:0]} : 7'd0;
   assign slew_en  = (state == SLEW) & ~trip_q;
   assign clamp_en = (state == CLAMP) | ((state == SLEW) & trip_q);
   assign cmp_en   = (state == SLEW);
   assign hold_en  = recovering;
   assign trip     = trip_q;
-  assign busy     = (state != IDLE);
-  assign we_vcm   = (state == IDLE) | (state == PREP);
+  assign busy     = (state != IDLE) | prep;
+  assign we_vcm   = (state == IDLE) | (state == PASSIVE);
   // IDAC reference, one period ahead of the first cell
-  assign ref_en   = (state == PREP) | (state == STIM);
+  assign ref_en   = prep | (state == STIM);
 
 endmodule

@@ -1,9 +1,13 @@
 // ============================================================================
 // kpc_seq_cosim.sv    one-vector wrapper of kpc_seq for d_cosim
 // ============================================================================
-// vlnggen reorders scalar ports, so the simulator sees one input and one output
-// vector. d_cosim lists each vector from its most significant bit down.
+// vlnggen reorders scalar ports, so the simulator sees input and output
+// vectors only. d_cosim lists each vector from its most significant bit down,
+// the vectors in the order of the generated inputs.h. ngspice's shim sets an
+// input bit with a 32-bit shift, so no vector may be wider than 32 bits: MODE
+// has a vector of its own.
 module kpc_seq_cosim (
+  input  logic [1:0]  dmode,
   input  logic [31:0] din,
   output logic [16:0] dout
 );
@@ -20,6 +24,7 @@ module kpc_seq_cosim (
     .nstim    (din[18:13]),
     .ngap     (din[24:19]),
     .nrec     (din[31:25]),
+    .mode     (dmode),
     .re_vss   (dout[0]),
     .re_vcm   (dout[1]),
     .cell_on  (dout[8:2]),

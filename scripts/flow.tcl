@@ -356,6 +356,100 @@ puts "figure hold [sta::time_sta_ui [sta::worst_slack_cmd min]]"
 }
 
 # ----------------------------------------------------------------------------
+# Flops that sample START
+# ----------------------------------------------------------------------------
+# START is asynchronous, so exactly one flop may take it. The synthesized
+# netlist is traced forward from the port through combinational cells, and
+# every register whose D input is reached is counted. A register reached on
+# another pin is named but not counted.
+set synth_odb  [file join $results 1_synth.odb]
+set start_tcl  [file join $work start_flops.tcl]
+set start_log  [file join $work start_flops.log]
+if {![file isfile $synth_odb]} {
+  fail "missing 1_synth.odb ($synth_odb)"
+}
+write_text $start_tcl [string map [list @LIB@ $liberty(slow) @ODB@ $synth_odb] {
+read_liberty @LIB@
+read_db @ODB@
+set block [ord::get_db_block]
+
+# registers
+set registers 0
+foreach inst [$block getInsts] {
+  if {[[$inst getMaster] isSequential]} {
+    incr registers
+    if {[$inst findITerm D] eq "NULL"} {
+      puts "figure unknown register [$inst getName] ([[$inst getMaster] getName]) has no D pin"
+    }
+  }
+}
+puts "figure registers $registers"
+
+set port [$block findBTerm start]
+if {$port eq "NULL" || [$port getNet] eq "NULL"} {
+  puts "figure unknown no net on the start port"
+  exit
+}
+
+# forward trace
+set queue [list [$port getNet]]
+set seen  [dict create [[$port getNet] getName] 1]
+set data  {}
+set other {}
+while {[llength $queue]} {
+  set queue [lassign $queue net]
+  foreach iterm [$net getITerms] {
+    if {![$iterm isInputSignal]} {
+      continue
+    }
+    set inst [$iterm getInst]
+    set pin  [[$iterm getMTerm] getName]
+    if {[[$inst getMaster] isSequential]} {
+      if {$pin eq "D"} {
+        dict set data [$inst getName] 1
+      } else {
+        dict set other "[$inst getName]/$pin" 1
+      }
+      continue
+    }
+    foreach output [$inst getITerms] {
+      set next [$output getNet]
+      if {[$output isOutputSignal] && $next ne "NULL" && ![dict exists $seen [$next getName]]} {
+        dict set seen [$next getName] 1
+        lappend queue $next
+      }
+    }
+  }
+}
+puts "figure start_nets [dict size $seen]"
+puts "figure start_flops [dict size $data]"
+puts "figure start_names [dict keys $data]"
+puts "figure start_other [dict keys $other]"
+}]
+set status [catch {
+  exec $openroad -no_init -threads 1 -exit $start_tcl >& $start_log
+} message]
+if {$status} {
+  fail "START trace failed, see $start_log"
+}
+set start_text [read_text $start_log]
+if {[regexp -line {^figure unknown (.*)$} $start_text -> reason]} {
+  fail "START trace: $reason, see $start_log"
+}
+if {![regexp -line {^figure registers (\d+)$} $start_text -> registers] || $registers == 0} {
+  fail "START trace found no register in 1_synth.odb, see $start_log"
+}
+if {![regexp -line {^figure start_flops (\d+)$} $start_text -> start_flops]} {
+  fail "START trace gave no count, see $start_log"
+}
+regexp -line {^figure start_names ?(.*)$} $start_text -> start_names
+regexp -line {^figure start_other ?(.*)$} $start_text -> start_other
+note "START reaches the D input of $start_flops of $registers registers: $start_names"
+if {$start_other ne ""} {
+  note "START also reaches register pins other than D: $start_other"
+}
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 note "seq_power_uw is the $power_corner corner's total from 6_finish.rpt"
@@ -367,3 +461,4 @@ puts "hold_slack_slow_ns = $slack(hold,slow)"
 puts "setup_slack_fast_ns = $slack(setup,fast)"
 puts "hold_slack_fast_ns = $slack(hold,fast)"
 puts "seq_power_uw = $seq_power_uw"
+puts "start_flops = $start_flops"

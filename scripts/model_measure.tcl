@@ -130,3 +130,119 @@ proc level_figures {text count} {
     foreach level $levels { set largest [expr {max($largest, abs($level))}] }
     return [dict create last [lindex $levels end] largest $largest]
 }
+
+# ---------------------------------------------------------------------------
+# parameters that the model used
+# ---------------------------------------------------------------------------
+# The model prints "used NAME = VALUE" for every parameter after reading its
+# plusargs. Every passed value must be a finite number that comes back
+# exactly, and every printed name must have been passed, because a parameter
+# that is misspelt, left out or unreadable leaves the model on its default
+# with nothing else to show for it. Any warning or error line fails too.
+proc parameter_check {passed output} {
+    if {[dict size $passed] == 0} { error "no parameters were passed to the model" }
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {\m(warning|error)} $line]} {
+            error "the model printed: [string trim $line]"
+        }
+    }
+
+    set used [dict create]
+    foreach line [split $output "\n"] {
+        if {![regexp {^\s*used\M} $line]} continue
+        if {![regexp {^\s*used\s+(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "unreadable parameter line '[string trim $line]'"
+        }
+        if {[dict exists $used $name]} { error "the model printed $name more than once" }
+        dict set used $name $value
+    }
+
+    dict for {name value} $passed {
+        if {![finite $value]} { error "$name = '$value' passed to the model is not a finite number" }
+        if {![dict exists $used $name]} { error "the model did not use $name = $value" }
+        set printed [dict get $used $name]
+        if {![finite $printed] || [scan $printed %g] != [scan $value %g]} {
+            error "the model used $name = $printed, not the $value passed"
+        }
+    }
+    dict for {name value} $used {
+        if {![dict exists $passed $name]} { error "$name was not passed; the model ran on its default $value" }
+    }
+    return $used
+}
+
+# ---------------------------------------------------------------------------
+# deck parameters
+# ---------------------------------------------------------------------------
+# The value of ".param NAME = VALUE", which the deck must set exactly once.
+proc deck_parameter {text name} {
+    set found [regexp -all -inline -line -nocase "^\[ \t\]*\\.param\[ \t\]+$name\[ \t\]*=\[ \t\]*(\\S+)\[ \t\r\]*$" $text]
+    if {[llength $found] == 0} { error "the deck sets no $name" }
+    if {[llength $found] > 2} { error "the deck sets $name more than once" }
+    set value [lindex $found 1]
+    if {![finite $value]} { error "$name = $value in the deck is not a finite number" }
+    return $value
+}
+
+# ---------------------------------------------------------------------------
+# slewing drive and residual
+# ---------------------------------------------------------------------------
+# Checks that the record holds the columns named, finite and of one length,
+# and returns t0, the first rise of the recovery flag.
+proc record_start {record names} {
+    foreach name [concat time rec $names] {
+        if {![dict exists $record $name]} { error "the record has no $name column" }
+        foreach value [dict get $record $name] {
+            if {![finite $value]} { error "the record's $name column holds '$value'" }
+        }
+        if {[llength [dict get $record $name]] != [llength [dict get $record time]]} {
+            error "the record's columns differ in length"
+        }
+    }
+    set times [dict get $record time]
+    if {[llength $times] < 2} { error "the record holds no waveform" }
+    set flag [dict get $record rec]
+    set high [expr {0.5 * [tcl::mathfunc::max {*}$flag]}]
+    if {$high <= 0} { error "the recovery flag never rises" }
+    set t0 [first_rise $times $flag $high [lindex $times 0]]
+    if {$t0 eq ""} { error "recovery never starts" }
+    return $t0
+}
+
+# Largest reverse voltage across the electrodes, -min(WE - RE), over the
+# samples from t0 to the first rise of TRIP after it, in V.
+proc slew_drive {record} {
+    set t0 [record_start $record {diff trip}]
+    set times [dict get $record time]
+    set trip [dict get $record trip]
+    set high [expr {0.5 * [tcl::mathfunc::max {*}$trip]}]
+    if {$high <= 0} { error "TRIP never rises" }
+    set t_trip [first_rise $times $trip $high $t0]
+    if {$t_trip eq ""} { error "TRIP never rises after recovery starts" }
+    set lowest {}
+    foreach t $times value [dict get $record diff] {
+        if {$t < $t0 || $t > $t_trip} continue
+        if {$lowest eq "" || $value < $lowest} { set lowest $value }
+    }
+    if {$lowest eq ""} { error "no sample lies between t0 and TRIP" }
+    return [expr {-$lowest}]
+}
+
+# V_C the given time after t0, linear between samples; an error when the
+# record ends before it.
+proc vc_after {record after} {
+    if {![finite $after] || $after < 0} { error "no time after t0 in '$after'" }
+    set t0 [record_start $record {vc}]
+    set t [expr {$t0 + $after}]
+    set times [dict get $record time]
+    set values [dict get $record vc]
+    if {$t > [lindex $times end]} { error "the record ends before [format %g $after] s after t0" }
+    set last [expr {[llength $times] - 1}]
+    for {set i 1} {$i < $last && [lindex $times $i] < $t} {incr i} {}
+    set t1 [lindex $times $i]
+    set v1 [lindex $values $i]
+    set t_before [lindex $times $i-1]
+    set v_before [lindex $values $i-1]
+    if {$t1 == $t_before} { return $v1 }
+    return [expr {$v_before + ($v1 - $v_before) * ($t - $t_before) / ($t1 - $t_before)}]
+}

@@ -18,6 +18,17 @@ set measures {
     clkgen       clkgen_measure.inc
     comp_stress  comp_stress_measure.inc
     powerup      powerup_measure.inc
+    startup      startup_measure.inc
+    idac_fs      idac_fs_measure.inc
+    channel      channel_measure.inc
+    shutdown     shutdown_measure.inc
+    enlow        enlow_measure.inc
+    pulses       pulses_measure.inc
+    idac_wake    idac_wake_measure.inc
+    ota_offset   ota_offset_measure.inc
+    switches     switches_measure.inc
+    stim_charge  stim_charge_measure.inc
+    idle         idle_measure.inc
 }
 
 # A measure file named on the command line (a planted copy) is tested alone.
@@ -224,6 +235,26 @@ proc test_loop {} {
 
     lassign [run_case loop loop_missing] status figures output
     check loop_missing_fails {[refused loop $status $figures $output $names]}
+
+    # settled held error of the long run, the mean of periods 16 to 20
+    lassign [run_case loop loop_decay] status figures
+    check loop_short_not_settled {[figure $figures held_settled_mv] eq "missing"}
+    set names {clamp_pole held_mv held_settled_mv}
+
+    lassign [run_case loop loop_settled] status figures
+    check loop_settled_runs {$status == 0}
+    check loop_settled_pole {[near [figure $figures clamp_pole] 0.3 1e-5]}
+    check loop_settled_held {[near [figure $figures held_mv] [expr {0.5 + 20 * 0.3**4}] 1e-5]}
+    check loop_settled_mean {[near [figure $figures held_settled_mv] 0.502 1e-5]}
+
+    lassign [run_case loop loop_settled_ringing] status figures
+    check loop_settled_ringing_runs {$status == 0}
+    check loop_settled_ringing_mean {[near [figure $figures held_settled_mv] -0.202 1e-5]}
+
+    foreach name {loop_unsettled loop_drifting loop_settled_short loop_settle_missing} {
+        lassign [run_case loop $name] status figures output
+        check ${name}_fails {[refused loop $status $figures $output $names]}
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -389,6 +420,306 @@ proc test_powerup {} {
     foreach name {powerup_no_clear powerup_missing} {
         lassign [run_case powerup $name] status figures output
         check ${name}_fails {[refused powerup $status $figures $output $names]}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# startup: bias start-up time and VDD-good threshold
+# ---------------------------------------------------------------------------
+# Current a enters its 2 % band 2 us + 0.9 fall_a after EN, current b
+# 0.98 rise_b after EN. VDDC is 0.02 V a microsecond past 15 us.
+proc test_startup {} {
+    set names {t_start_ramp_us t_start_late_us t_start_us ibias_ua vgood_v ls_flip_v clear_margin_mv}
+    foreach {name ramp late ibias good flip} {
+        startup_ramp_slower 4.7 0.98 5.7  0.7 0.86
+        startup_late_slower 2.9 4.9  11.4 0.9 0.85
+    } {
+        lassign [run_case startup $name] status figures
+        check ${name}_runs {$status == 0}
+        check ${name}_ramp {[near [figure $figures t_start_ramp_us] $ramp 1e-4]}
+        check ${name}_late {[near [figure $figures t_start_late_us] $late 1e-4]}
+        check ${name}_worst {[near [figure $figures t_start_us] [expr {max($ramp, $late)}] 1e-4]}
+        check ${name}_ibias {[near [figure $figures ibias_ua] $ibias 1e-5]}
+        check ${name}_vgood {[near [figure $figures vgood_v] $good 1e-5]}
+        check ${name}_flip {[near [figure $figures ls_flip_v] $flip 1e-5]}
+        check ${name}_margin {[near [figure $figures clear_margin_mv] [expr {1000 * ($flip - $good)}] 1e-3]}
+    }
+
+    foreach name {startup_missing startup_no_current startup_no_clear} {
+        lassign [run_case startup $name] status figures output
+        check ${name}_fails {[refused startup $status $figures $output $names]}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# idac_fs: lowest and highest full scale over the range
+# ---------------------------------------------------------------------------
+# The current runs linearly in HOLD from i0 at -11 mV to i1 at 2.196 V, and
+# IOUT is HOLD plus 10 ohm times the current, so each end is found exactly.
+proc idac_fs_end {i0 i1 iout} {
+    set slope [expr {($i1 - $i0) / 2.207}]
+    set hold [expr {($iout - 10 * $i0 - 10 * $slope * 0.011) / (1 + 10 * $slope)}]
+    return [expr {1e6 * ($i0 + $slope * ($hold + 0.011))}]
+}
+
+proc test_idac_fs {} {
+    set names {fs_min_ua fs_max_ua fs_0v_ua fs_2v2_ua}
+    foreach {name i0 i1} {idac_fs_rising 630e-6 660e-6 idac_fs_falling 660e-6 630e-6} {
+        set low [idac_fs_end $i0 $i1 0]
+        set high [idac_fs_end $i0 $i1 2.2]
+        lassign [run_case idac_fs $name] status figures
+        check ${name}_runs {$status == 0}
+        check ${name}_0v {[near [figure $figures fs_0v_ua] $low 2e-3]}
+        check ${name}_2v2 {[near [figure $figures fs_2v2_ua] $high 2e-3]}
+        check ${name}_min {[near [figure $figures fs_min_ua] [expr {min($low, $high)}] 2e-3]}
+        check ${name}_max {[near [figure $figures fs_max_ua] [expr {max($low, $high)}] 2e-3]}
+    }
+
+    foreach name {idac_fs_missing idac_fs_short} {
+        lassign [run_case idac_fs $name] status figures output
+        check ${name}_fails {[refused idac_fs $status $figures $output $names]}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# channel: recovery power and swing of node x
+# ---------------------------------------------------------------------------
+# VDDH at 3.3 V carries ih1 and ih2 for 300 us each from t0, VDD at 1.2 V
+# carries il; the 10 ns edges at both ends of the window add under 1 nW.
+proc test_channel {} {
+    set names {p_recovery_uw x_min_v x_max_v}
+    foreach {name ih1 ih2 il low high} {
+        channel_power_step 60e-6 40e-6 10e-6 0.05  2.3
+        channel_power_rise 30e-6 80e-6 25e-6 0.049 2.24
+    } {
+        set power [expr {1e6 * (3.3 * ($ih1 + $ih2) / 2 + 1.2 * $il)}]
+        lassign [run_case channel $name] status figures
+        check ${name}_runs {$status == 0}
+        check ${name}_power {[near [figure $figures p_recovery_uw] $power 2e-3]}
+        check ${name}_x_min {[near [figure $figures x_min_v] $low 1e-6]}
+        check ${name}_x_max {[near [figure $figures x_max_v] $high 1e-6]}
+    }
+
+    foreach name {channel_power_missing channel_power_short} {
+        lassign [run_case channel $name] status figures output
+        check ${name}_fails {[refused channel $status $figures $output $names]}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# shutdown: supply current with EN low
+# ---------------------------------------------------------------------------
+proc test_shutdown {} {
+    set names {i_off_ua i_off_vddh_ua i_off_vdd_ua}
+    foreach {name high low} {shutdown_leak 0.3 0.08 shutdown_reverse 1.5 -0.02} {
+        lassign [run_case shutdown $name] status figures
+        check ${name}_runs {$status == 0}
+        check ${name}_total {[near [figure $figures i_off_ua] [expr {$high + $low}] 1e-6]}
+        check ${name}_vddh {[near [figure $figures i_off_vddh_ua] $high 1e-6]}
+        check ${name}_vdd {[near [figure $figures i_off_vdd_ua] $low 1e-6]}
+    }
+
+    foreach name {shutdown_missing shutdown_short} {
+        lassign [run_case shutdown $name] status figures output
+        check ${name}_fails {[refused shutdown $status $figures $output $names]}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# enlow: electrode and OFF switches after EN falls
+# ---------------------------------------------------------------------------
+# Recovery starts at 170 us. V_C rests at vend from 400 us on.
+proc test_enlow {} {
+    set names {en_after_t0_us vc_en_mv sidle_v srecm_v vc_left_mv}
+    foreach {name after vc_en sidle srecm left} {
+        enlow_discharged   30 120 3.3  3.28 0.24
+        enlow_past_balance 40 90  3.25 3.3  0.4
+    } {
+        lassign [run_case enlow $name] status figures
+        check ${name}_runs {$status == 0}
+        check ${name}_after {[near [figure $figures en_after_t0_us] $after 1e-4]}
+        check ${name}_vc_en {[near [figure $figures vc_en_mv] $vc_en 1e-3]}
+        check ${name}_sidle {[near [figure $figures sidle_v] $sidle 1e-6]}
+        check ${name}_srecm {[near [figure $figures srecm_v] $srecm 1e-6]}
+        check ${name}_left {[near [figure $figures vc_left_mv] $left 1e-5]}
+    }
+
+    foreach name {enlow_before_recovery enlow_missing enlow_no_time} {
+        lassign [run_case enlow $name] status figures output
+        check ${name}_fails {[refused enlow $status $figures $output $names]}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# pulses: trip times of two pulses in a row
+# ---------------------------------------------------------------------------
+proc test_pulses {} {
+    set names {t_trip_1_us t_trip_2_us trip_delta_us}
+    foreach {name second} {pulses_second_later 23 pulses_second_earlier 11.5} {
+        lassign [run_case pulses $name] status figures
+        check ${name}_runs {$status == 0}
+        check ${name}_first {[near [figure $figures t_trip_1_us] 21.5 1e-4]}
+        check ${name}_second {[near [figure $figures t_trip_2_us] $second 1e-4]}
+        check ${name}_delta {[near [figure $figures trip_delta_us] [expr {abs($second - 21.5)}] 1e-4]}
+    }
+
+    foreach name {pulses_one_trip pulses_missing} {
+        lassign [run_case pulses $name] status figures output
+        check ${name}_fails {[refused pulses $status $figures $output $names]}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# idac_wake: IDAC current in the first STIM period
+# ---------------------------------------------------------------------------
+# The period runs from 20.005 us to 30.005 us. Each current moves linearly
+# from its first to its final value between 20 us and 25 us.
+proc first_period_ua {first final} {
+    set start [expr {$first + ($final - $first) * 0.001}]
+    return [expr {1e6 * (($start + $final) / 2 * 4.995e-6 + $final * 5.005e-6) / 1e-5}]
+}
+
+proc test_idac_wake {} {
+    set names {first_0v_ua first_2v2_ua end_0v_ua end_2v2_ua}
+    foreach {name a_first a_final b_first b_final} {
+        idac_wake_settling 700e-6 640e-6 600e-6 645e-6
+        idac_wake_swapped  600e-6 645e-6 700e-6 640e-6
+    } {
+        lassign [run_case idac_wake $name] status figures
+        check ${name}_runs {$status == 0}
+        check ${name}_first_0v {[near [figure $figures first_0v_ua] [first_period_ua $a_first $a_final] 1e-3]}
+        check ${name}_first_2v2 {[near [figure $figures first_2v2_ua] [first_period_ua $b_first $b_final] 1e-3]}
+        check ${name}_end_0v {[near [figure $figures end_0v_ua] [expr {1e6 * $a_final}] 1e-4]}
+        check ${name}_end_2v2 {[near [figure $figures end_2v2_ua] [expr {1e6 * $b_final}] 1e-4]}
+    }
+
+    foreach name {idac_wake_missing idac_wake_short} {
+        lassign [run_case idac_wake $name] status figures output
+        check ${name}_fails {[refused idac_wake $status $figures $output $names]}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# ota_offset: offset, G and the gain record
+# ---------------------------------------------------------------------------
+# The probe sinks imax tanh(g vstep / imax); G is the slope of the secant
+# over +-1 mV. The record's rows run from -100 mV to +100 mV, each with the
+# sweep value before x and before the sunk current.
+proc read_gain_record {} {
+    set path [file join $::work ota_gain.dat]
+    if {![file readable $path]} { return {} }
+    set channel [open $path r]
+    set rows {}
+    foreach line [split [string trim [read $channel]] "\n"] { lappend rows [string trim $line] }
+    close $channel
+    return $rows
+}
+
+proc test_ota_offset {} {
+    set names {offset_mv idd_ua ibias_ua ib_vddh_ua ib_vdd_ua g_ms}
+    foreach {name offset idd ibias ibh ibl g imax a1} {
+        ota_offset_positive 0.7   51.6 5.7 12.3 2.5  3.2e-3 20e-6 10
+        ota_offset_negative -1.85 40.8 4.5 11   2.45 2.7e-3 12e-6 -6
+    } {
+        file delete -force [file join $::work ota_gain.dat]
+        lassign [run_case ota_offset $name] status figures
+        set rows [read_gain_record]
+        check ${name}_runs {$status == 0}
+        check ${name}_offset {[near [figure $figures offset_mv] $offset 1e-6]}
+        check ${name}_idd {[near [figure $figures idd_ua] $idd 1e-5]}
+        check ${name}_ibias {[near [figure $figures ibias_ua] $ibias 1e-6]}
+        check ${name}_ib_vddh {[near [figure $figures ib_vddh_ua] $ibh 1e-5]}
+        check ${name}_ib_vdd {[near [figure $figures ib_vdd_ua] $ibl 1e-6]}
+        check ${name}_g {[near [figure $figures g_ms] [expr {1e3 * $imax * tanh($g * 1e-3 / $imax) / 1e-3}] 1e-5]}
+        check ${name}_record_rows {[llength $rows] == 201}
+        foreach {end index step} {low 0 -0.1 high end 0.1} {
+            lassign [lindex $rows $index] sweep x - sink
+            check ${name}_record_${end} {[near $sweep $step 1e-9]
+                && [near $x [expr {1.5 + $a1 * $step}] 1e-6]
+                && [near $sink [expr {$imax * tanh($g * $step / $imax)}] 1e-12]}
+        }
+    }
+
+    foreach name {ota_offset_missing ota_offset_no_hold} {
+        lassign [run_case ota_offset $name] status figures output
+        check ${name}_fails {[refused ota_offset $status $figures $output $names]}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# switches: on-resistance of the electrode switches
+# ---------------------------------------------------------------------------
+# Resistors stand in for the switches, so each figure is its resistor.
+proc test_switches {} {
+    set names {r_nd_ohm r_recm_ohm r_idle_ohm r_reg_ohm}
+    foreach {name nd recm idle reg} {
+        switches_bench_currents 35.4 35.1 22.4 70.6
+        switches_doubled        158  17.5 44.8 35.3
+    } {
+        lassign [run_case switches $name] status figures
+        check ${name}_runs {$status == 0}
+        check ${name}_nd {[near [figure $figures r_nd_ohm] $nd 1e-4]}
+        check ${name}_recm {[near [figure $figures r_recm_ohm] $recm 1e-4]}
+        check ${name}_idle {[near [figure $figures r_idle_ohm] $idle 1e-4]}
+        check ${name}_reg {[near [figure $figures r_reg_ohm] $reg 1e-4]}
+    }
+
+    foreach name {switches_missing switches_no_current} {
+        lassign [run_case switches $name] status figures output
+        check ${name}_fails {[refused switches $status $figures $output $names]}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# stim_charge: V_C at the end of STIM against the pulse charge
+# ---------------------------------------------------------------------------
+# CODE x 10 uA for NSTIM periods of 10 us on 60 nF. The records carry 260 mV
+# across the spread resistance until 1 us after STIM ends, which V_C leaves
+# out, and a second pulse of another charge.
+proc test_stim_charge {} {
+    set names {vc_stim_v stim_err_pct}
+    foreach {name code periods vc} {
+        stim_delivered    13 30 0.624
+        stim_first_pulse  13 5  0.11375
+        stim_doubled_code 26 5  0.2275
+        stim_skipped      13 10 0
+        stim_reversed     13 10 -0.2
+    } {
+        set expected [expr {$code * 10e-6 * $periods * 10e-6 / 60e-9}]
+        lassign [run_case stim_charge $name] status figures
+        check ${name}_runs {$status == 0}
+        check ${name}_vc {[near [figure $figures vc_stim_v] $vc 1e-6]}
+        check ${name}_error {[near [figure $figures stim_err_pct] [expr {100 * ($vc / $expected - 1)}] 1e-3]}
+    }
+
+    foreach name {stim_no_code stim_no_end stim_missing} {
+        lassign [run_case stim_charge $name] status figures output
+        check ${name}_fails {[refused stim_charge $status $figures $output $names]}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# idle: WE - RE and V_C after 1 ms of IDLE
+# ---------------------------------------------------------------------------
+# V_C runs linearly from v1 at 990 us to v2 at 1000 us, and WE - RE adds the
+# spread drop vs to it. The doubled case doubles every voltage.
+proc test_idle {} {
+    set names {idle_offset_mv vc_end_mv lost_us}
+    foreach {name vs v1 v2 lost} {
+        idle_settled   0.05  0.3  0.1  45
+        idle_doubled   0.1   0.6  0.2  90
+        idle_reversed  -0.08 -0.5 -0.3 52.5
+    } {
+        lassign [run_case idle $name] status figures
+        check ${name}_runs {$status == 0}
+        check ${name}_offset {[near [figure $figures idle_offset_mv] [expr {$vs + ($v1 + $v2) / 2}] 1e-5]}
+        check ${name}_vc_end {[near [figure $figures vc_end_mv] $v2 1e-5]}
+        check ${name}_lost {[near [figure $figures lost_us] $lost 1e-4]}
+    }
+
+    foreach name {idle_missing idle_short idle_no_flag idle_lost_late} {
+        lassign [run_case idle $name] status figures output
+        check ${name}_fails {[refused idle $status $figures $output $names]}
     }
 }
 

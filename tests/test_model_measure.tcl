@@ -48,7 +48,8 @@ if {[catch {source [file join $root scripts settle.tcl]} message]
     puts "0 passed, 1 failed"
     exit 1
 }
-foreach name {finite figures_from_log slope_fit ota_fit settle_time agreement_pct level_figures} {
+foreach name {finite figures_from_log slope_fit ota_fit settle_time agreement_pct level_figures
+              parameter_check deck_parameter record_start slew_drive vc_after} {
     check defined_$name {[llength [info procs $name]] == 1}
 }
 
@@ -296,6 +297,143 @@ foreach {name line} {
     set text [join [lreplace $lines 2 2 $line] \n]
     check level_${name}_fails {[raises {level_figures $text 4}]}
 }
+
+# ---------------------------------------------------------------------------
+# parameters that the model used
+# ---------------------------------------------------------------------------
+# The model prints each value in full precision, which need not be the text
+# that was passed.
+proc used_lines {parameters} {
+    set text ""
+    dict for {name value} $parameters {
+        if {[string is double -strict $value] && ![string is integer -strict $value]
+            && ![catch {format %.17g $value} formatted]} {
+            set value $formatted
+        }
+        append text "used $name = $value\n"
+    }
+    return $text
+}
+
+set given [dict create r_nd 35.4123 gm2 6.1e-05 i_lsb 1e-5 code 13]
+set output "[used_lines $given]the model used its record file\nmodel_bench.sv:73: \$finish called at 1565000000 (1ps)\n"
+set used [measured {parameter_check $given $output}]
+check parameters_accepted {[dict size $used] == 4}
+check parameters_r_nd {[close_to [field $used r_nd] 35.4123]}
+check parameters_code {[field $used code] eq "13"}
+check parameters_spaced {[dict size [measured {parameter_check {a1 57} "  used a1=57  \n"}]] == 1}
+check parameters_other_forms {[dict size [measured {parameter_check {i_lsb 1e-5 t_lin 1.0e2} "used i_lsb = 0.00001\nused t_lin = 100\n"}]] == 2}
+
+# misspelt, missing and garbled, as the model prints them
+set misspelt [dict remove $given r_nd]
+dict set misspelt r_nd_ohm 35.4123
+set defaults [dict replace $given r_nd 40.0]
+check parameters_misspelt_fails {[raises {parameter_check $misspelt [used_lines $defaults]}]}
+check parameters_missing_fails {[raises {parameter_check [dict remove $given r_nd] [used_lines $defaults]}]}
+check parameters_garbled_fails {[raises {parameter_check [dict replace $given r_nd garbage] [used_lines [dict replace $given r_nd 0]]}]}
+
+# each rule alone, with nothing else wrong
+check parameters_unprinted_fails {[raises {parameter_check [dict replace $given t_lin 100.0] [used_lines $given]}]}
+check parameters_unpassed_fails {[raises {parameter_check $given "[used_lines $given]used t_lin = 100\n"}]}
+check parameters_differs_fails {[raises {parameter_check $given [used_lines [dict replace $given r_nd 35.4124]]}]}
+check parameters_last_digit_fails {[raises {parameter_check $given [string map {35.412300000000002 35.412300000000009} [used_lines $given]]}]}
+check parameters_wrapped_fails {[raises {parameter_check [dict replace $given code 99999999999] [used_lines [dict replace $given code 1215752191]]}]}
+foreach {name word} {garbled_echo garbage hex 0x0d overflow 1e999 nan nan empty {} unit 35.4ohm} {
+    check parameters_passed_${name}_fails {[raises {parameter_check [dict replace $given r_nd $word] [used_lines [dict replace $given r_nd $word]]}]}
+}
+
+# a unit after the number, passed or printed
+check parameters_passed_unit_fails {[raises {parameter_check [dict replace $given r_nd 35.4123ohm] [used_lines $given]}]}
+check parameters_printed_unit_fails {[raises {parameter_check $given [string map {35.412300000000002 35.4123ohm} [used_lines $given]]}]}
+
+# Icarus reads an empty value as zero without a warning.
+check parameters_passed_blank_fails {[raises {parameter_check [dict replace $given r_nd {}] [used_lines [dict replace $given r_nd 0]]}]}
+foreach {name word} {unknown x inf inf nan nan garbled 35.4.1} {
+    check parameters_printed_${name}_fails {[raises {parameter_check $given [string map [list 35.412300000000002 $word] [used_lines $given]]}]}
+}
+check parameters_duplicate_fails {[raises {parameter_check $given "[used_lines $given]used r_nd = 35.4123\n"}]}
+check parameters_unreadable_fails {[raises {parameter_check $given "[used_lines $given]used t_lin: 100\n"}]}
+check parameters_trailing_word_fails {[raises {parameter_check $given "[used_lines [dict remove $given code]]used code = 13 cells\n"}]}
+check parameters_not_at_start_fails {[raises {parameter_check $given "[used_lines [dict remove $given r_nd]]not used r_nd = 35.4123\n"}]}
+check parameters_none_passed_fails {[raises {parameter_check {} ""}]}
+check parameters_no_output_fails {[raises {parameter_check $given ""}]}
+foreach {name line} {
+    warning_first {WARNING: kpc_model.sv:45: Invalid real value passed to $value$plusargs:}
+    warning_mixed {Warning: something}
+    error_line    {Error: cannot write /tmp/x.dat}
+    error_inside  {kpc_model_bench.sv:40: error: cannot open}
+} {
+    check parameters_${name}_fails {[raises {parameter_check $given "$line\n[used_lines $given]"}]}
+}
+check parameters_warning_last_fails {[raises {parameter_check $given "[used_lines $given]warning: late\n"}]}
+
+# ---------------------------------------------------------------------------
+# deck parameters
+# ---------------------------------------------------------------------------
+set deck {title line
+.param codex = 5
+.param code = 13
+.param nstim=30
+  .PARAM vtr_v = 0.020
+* .param nrec = 100
+.param vcm = {vcm_v+1}
+}
+check deck_code {[deck_parameter $deck code] == 13}
+check deck_no_spaces {[deck_parameter $deck nstim] == 30}
+check deck_upper_case {[close_to [deck_parameter $deck vtr_v] 0.020]}
+check deck_commented_fails {[raises {deck_parameter $deck nrec}]}
+check deck_missing_fails {[raises {deck_parameter $deck ngap}]}
+check deck_expression_fails {[raises {deck_parameter $deck vcm}]}
+check deck_twice_fails {[raises {deck_parameter "$deck.param code = 14\n" code}]}
+check deck_trailing_word_fails {[raises {deck_parameter ".param code = 13 cells\n" code}]}
+
+# ---------------------------------------------------------------------------
+# slewing drive and residual
+# ---------------------------------------------------------------------------
+# The recovery flag rises at 1.5 us and TRIP at 4.5 us. WE - RE is -0.7,
+# -0.75 and -0.72 V at the samples between them, lower before t0 and after
+# the trip.
+proc slewing {times diff rec trip} {
+    set record [record $times [lrepeat [llength $times] 0.0] $rec]
+    dict set record diff $diff
+    dict set record trip $trip
+    return $record
+}
+set trip  {0 0 0 0 0 1.2 1.2 1.2 1.2}
+set diff  {-2.0 0.5 -0.7 -0.75 -0.72 -0.9 0.1 0 0}
+check slew_known {[close_to [measured {slew_drive [slewing $times $diff $flag $trip]}] 0.75]}
+check slew_lowest_first {[close_to [measured {slew_drive [slewing $times [lreplace $diff 2 2 -0.8] $flag $trip]}] 0.8]}
+check slew_lowest_last {[close_to [measured {slew_drive [slewing $times [lreplace $diff 4 4 -0.8] $flag $trip]}] 0.8]}
+check slew_forward {[close_to [measured {slew_drive [slewing $times [lmap v $diff {expr {$v + 1.0}}] $flag $trip]}] -0.25]}
+
+# TRIP high when the record starts, or rising once before t0
+check slew_trip_high_at_start {[close_to [measured {slew_drive [slewing $times $diff $flag {1.2 1.2 0 0 0 1.2 1.2 1.2 1.2}]}] 0.75]}
+check slew_trip_before_t0 {[close_to [measured {slew_drive [slewing $times $diff $flag {0 1.2 0 0 0 1.2 1.2 1.2 1.2}]}] 0.75]}
+
+check slew_no_trip_fails {[raises {slew_drive [slewing $times $diff $flag [lrepeat 9 0]]}]}
+check slew_trip_only_before_fails {[raises {slew_drive [slewing $times $diff $flag {0 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2}]}]}
+check slew_no_flag_fails {[raises {slew_drive [slewing $times $diff [lrepeat 9 0] $trip]}]}
+check slew_missing_diff_fails {[raises {slew_drive [dict remove [slewing $times $diff $flag $trip] diff]}]}
+check slew_missing_trip_fails {[raises {slew_drive [dict remove [slewing $times $diff $flag $trip] trip]}]}
+check slew_short_diff_fails {[raises {slew_drive [slewing $times [lrange $diff 0 end-1] $flag $trip]}]}
+check slew_nan_fails {[raises {slew_drive [slewing $times [lreplace $diff 7 7 nan] $flag $trip]}]}
+check slew_garbled_trip_fails {[raises {slew_drive [slewing $times $diff $flag [lreplace $trip 0 0 x]]}]}
+
+# V_C of the settling record 3.5 us after t0 is the sample at 5 us, and
+# 2.25 us after t0 lies three quarters of the way from 0.2 V at 3 us to 0.1 V.
+check vc_after_sample {[close_to [measured {vc_after [record $times $decay $flag] 3.5e-6}] 0.03]}
+check vc_after_between {[close_to [measured {vc_after [record $times $decay $flag] 2.25e-6}] 0.125]}
+check vc_after_negative {[close_to [measured {vc_after [record $times [lmap v $decay {expr {-$v}}] $flag] 2.25e-6}] -0.125]}
+check vc_after_t0 {[close_to [measured {vc_after [record $times $decay $flag] 0}] 0.5]}
+check vc_after_end {[near [measured {vc_after [record $times [lreplace $decay end end 2e-3] $flag] 6.5e-6}] 2e-3 1e-12]}
+check vc_after_rising_edge {[close_to [measured {vc_after [record $times $decay $edge_flag] 0.25e-6}] 0.125]}
+check vc_after_past_end_fails {[raises {vc_after [record $times $decay $flag] 6.6e-6}]}
+check vc_after_negative_time_fails {[raises {vc_after [record $times $decay $flag] -1e-6}]}
+check vc_after_garbled_time_fails {[raises {vc_after [record $times $decay $flag] 2us}]}
+check vc_after_no_flag_fails {[raises {vc_after [record $times $decay [lrepeat 9 0]] 1e-6}]}
+check vc_after_missing_vc_fails {[raises {vc_after [dict remove [record $times $decay $flag] vc] 1e-6}]}
+check vc_after_nan_fails {[raises {vc_after [record $times [lreplace $decay 1 1 nan] $flag] 1e-6}]}
+check vc_after_short_flag_fails {[raises {vc_after [record $times $decay [lrange $flag 0 end-1]] 1e-6}]}
 
 puts "model_measure: [llength $misses] missed: $misses"
 puts "$passed passed, $failed failed"

@@ -22,7 +22,7 @@ set_clock_uncertainty -hold  0.05 [all_clocks]
 # Inputs
 # en, vgood and clk_lost clear the reset synchroniser asynchronously. They are
 # still timed against clk, so that the clear keeps a bound.
-set data_inputs [get_ports {en vgood clk_lost start code[*] nstim[*] ngap[*] nrec[*]}]
+set data_inputs [get_ports {en vgood clk_lost start code[*] nstim[*] ngap[*] nrec[*] mode[*]}]
 set_input_delay -clock clk -max [expr {$clk_period * $io_pct}] $data_inputs
 set_input_delay -clock clk -min 0.2 $data_inputs
 

@@ -6,6 +6,8 @@ loop_decay: held error decaying to a residual, pole 0.3
 .param a  = 20m
 .param r  = 0.5m
 .param cm = 0.825
+.param settle = 0
+.csparam settle = {settle}
 .include loop_held.inc
 
 .control

@@ -6,6 +6,8 @@ loop_flat: held error that never moves
 .param a  = 0
 .param r  = 2m
 .param cm = 0.825
+.param settle = 0
+.csparam settle = {settle}
 .include loop_held.inc
 
 .control

@@ -7,6 +7,8 @@ loop_missing: the record holds no BVH node
 .param a  = 20m
 .param r  = 0.5m
 .param cm = 0.825
+.param settle = 0
+.csparam settle = {settle}
 VCM  vcm 0 {cm}
 VBVX bvx 0 pwl(0 {cm+0.2} 1u {cm+0.2} 1.001u {cm+r+a} 42u {cm+r+a})
 RBVX bvx 0 1meg

@@ -6,6 +6,8 @@ loop_ringing: held error alternating in sign, pole -0.5
 .param a  = -12m
 .param r  = -0.2m
 .param cm = 0.6
+.param settle = 0
+.csparam settle = {settle}
 .include loop_held.inc
 
 .control

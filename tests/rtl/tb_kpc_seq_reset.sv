@@ -7,6 +7,7 @@ module tb_kpc_seq_reset;
   logic       clk = 1'b0, strobe = 1'b0, en, vgood, clk_lost, start, trip_in;
   logic [5:0] code = 6'd13, nstim = 6'd3, ngap = 6'd2;
   logic [6:0] nrec = 7'd8;
+  logic [1:0] mode = 2'd0;
   logic       re_vss, re_vcm, slew_en, clamp_en, cmp_en, hold_en, trip, busy, we_vcm, ref_en;
   logic [6:0] cell_on;
   integer     unknown = 0, failures = 0, pulse_failures = 0;
@@ -62,27 +63,38 @@ module tb_kpc_seq_reset;
     if (clamp_en === 1'b1) clamp_windows++;
   end
 
-  // With the first clear missed, TRIP may stay high for the PREP period.
-  task automatic run_pulse(input integer number, input bit first_clear);
+  // A late START rises inside the setup window of a rising edge: the prep
+  // flop misses that edge and takes START at the next one.
+  task automatic run_pulse(input integer number, input bit late);
     strobes = 0;
     slew_windows = 0;
     clamp_windows = 0;
     @(negedge clk) start = 1'b1;
+    if (late) begin
+      force dut.prep = 1'b0;
+      @(posedge clk) #1 release dut.prep;
+      if (busy !== 1'b0) begin
+        pulse_failures++;
+        $display("FAIL pulse %0d: sequence started at the edge that the prep flop missed", number);
+      end
+      @(negedge clk);
+    end
     @(negedge clk) start = 1'b0;
     #1;
-    if (first_clear && trip !== 1'b0) begin
+    if (trip !== 1'b0) begin
       pulse_failures++;
       $display("FAIL pulse %0d: TRIP still high in PREP", number);
     end
 
     // PREP: reference on one period ahead, electrodes still on VCM
-    if (dut.state !== dut.PREP || ref_en !== 1'b1 || cell_on !== 7'd0
+    if (dut.prep !== 1'b1 || dut.state !== dut.IDLE || busy !== 1'b1 || ref_en !== 1'b1 || cell_on !== 7'd0
         || we_vcm !== 1'b1 || re_vcm !== 1'b1 || re_vss !== 1'b0) begin
       pulse_failures++;
       $display("FAIL pulse %0d: PREP not entered with the reference on", number);
     end
     @(posedge clk) #1;
-    if (dut.state !== dut.STIM || ref_en !== 1'b1 || cell_on === 7'd0 || we_vcm !== 1'b0) begin
+    if (dut.prep !== 1'b0 || dut.state !== dut.STIM || ref_en !== 1'b1 || cell_on === 7'd0
+        || we_vcm !== 1'b0) begin
       pulse_failures++;
       $display("FAIL pulse %0d: STIM not one period after PREP", number);
     end
@@ -136,21 +148,13 @@ module tb_kpc_seq_reset;
     end
 
     // two pulses in a row: each must slew before it clamps
-    run_pulse(1, 1'b1);
+    run_pulse(1, 1'b0);
     repeat (2) @(posedge clk);
-    run_pulse(2, 1'b1);
+    run_pulse(2, 1'b0);
 
-    // A START edge inside the setup window can enter PREP with the first
-    // clear missed; the registered STIM clear must still empty the register.
+    // START taken one edge late, with TRIP still high from pulse 2
     repeat (2) @(posedge clk);
-    force dut.trip_clear = 1'b0;
-    fork
-      run_pulse(3, 1'b0);
-      begin
-        wait (dut.state == dut.GAP);
-        release dut.trip_clear;
-      end
-    join
+    run_pulse(3, 1'b1);
 
     // EN low is OFF: both electrodes on VCM
     en = 1'b0;

@@ -1,0 +1,13 @@
+switches_no_current: the S_REG test current is zero
+* ============================================================================
+* switches_no_current.sp    a test current missing
+* ============================================================================
+.param i_nd = 0.55m i_recm = 0.55m i_idle = 0.3m i_reg = 0 r_nd = 35.4 r_recm = 35.1 r_idle = 22.4 r_reg = 70.6
+.include switches_loads.inc
+
+.control
+set num_threads=1
+op
+.include ../../benches/switches_measure.inc
+.endc
+.end
