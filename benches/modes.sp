@@ -32,6 +32,13 @@ let vc = v(we) - v(tw) + v(tr) - v(re)
 meas tran t0 when v(xdut.re_vss)=0.6 fall=1
 let rec = time ge t0
 wrdata modes.dat diff vc rec v(trip) v(busy)
+
+* In passive recharge S_IDLE and S_RECM short WE to RE, so WE - RE reads the
+* switches and not the electrode; the double-layer voltage is read as well.
+let t600 = t0 + 600u
+meas tran vc_600 find vc at=$&t600
+let vc_600_mv = abs(vc_600)*1e3
+print vc_600_mv
 .include stim_charge_measure.inc
 .endc
 .end

@@ -43,12 +43,12 @@ XLSS2 VDDH VDD VSS s2 clrh s2_h s2_hb kpc_ls
 XOTA  VDDH VSS vh VCM ota ibota enh enhb cc kpc_ota
 XSW   VDDH VSS WE RE VCM ota vh nd_h sreg_h srecm_h slin_h slin_hb sh_h sh_hb sidle_h cc
 + kpc_hvsw
-XLSND VDDH VDD VSS ndon clrh nd_h kpc_lsn
-XLSRG VDDH VDD VSS re_vss clrh sreg_h kpc_lsn
-XLSRC VDDH VDD VSS re_vcm clrh srecm_h kpc_lsn
+XLSND VDDH VDD VSS ndon clrh nd_h nd_hb kpc_ls
+XLSRG VDDH VDD VSS re_vss clrh sreg_h sreg_hb kpc_ls
+XLSRC VDDH VDD VSS re_vcm clrh srecm_h srecm_hb kpc_ls
 XLSLN VDDH VDD VSS linon clrh slin_h slin_hb kpc_ls
 XLSSH VDDH VDD VSS phish clrh sh_h sh_hb kpc_ls
-XLSID VDDH VDD VSS we_vcm clrh sidle_h kpc_lsn
+XLSID VDDH VDD VSS we_vcm clrh sidle_h sidle_hb kpc_ls
 
 * ---------------------------------------------------------------------------
 * phases
