@@ -927,6 +927,9 @@ charge decayed only through each double layer's 10 Mohm (about 5.8 s from
 0.65 V to 5 mV). The enlow bench drops EN 30 us after t0 and leaves 0.24 mV
 of V_C at 800 us (tt, working tree of this release).
 
+The two clears below were replaced in a later release by one prep flop that
+alone samples START (section 9).
+
 START is asynchronous at the pin, so an edge inside the setup window of CLK
 can take the state register into STIM while the one-period clear of the trip
 register misses it, and that recovery would then skip slewing. A second clear
@@ -1011,8 +1014,10 @@ while CLK ran.
 
 The measurements that the rows read are kept in include files
 (``benches/*_measure.inc``) that both the bench and the test decks of
-``tests/cases/`` read, for every deck bench except the idle bench, whose
-offset is still measured inside its deck. The comp_trip bench runs the
+``tests/cases/`` read, for every deck bench. Before this release the
+startup, idac_fs, idle, shutdown, enlow, pulses, idac_wake, ota_offset,
+switches and comp_trip benches and the channel's recovery power were still
+measured inside their decks, untested; they moved with it. The comp_trip bench runs the
 search of ``latch_offset_measure.inc``, and the channel-type benches share
 ``stim_charge_measure.inc`` for the delivered pulse. Each include refuses a
 missing or invalid input with an error and a non-zero exit, and ``make test``
@@ -1055,3 +1060,81 @@ signed excursion inside it.
        1e-4 and 1e-5.
      - The regenerative decision resolves millivolts over nanoseconds.
      - comp_trip runs at reltol 3e-5, within 0.003 mV of 1e-5.
+
+9. START capture, recovery modes and logic benches
+==================================================
+
+START is asynchronous at the pin. Before this release two state bits (IDLE
+000, PREP 101) and the trip clear sampled it, so a START edge inside one
+flop's capture window and not the other's could leave CLAMP with no stimulus
+or STIM without its reference lead. Now one prep flop, set by IDLE and START,
+is the only flop that samples START. The state register (IDLE 000, STIM 001,
+GAP 010, SLEW 011, CLAMP 100, PASSIVE 110) enters STIM from it one period
+later, and the prep flop holds the trip register cleared through PREP, which
+replaces both clears of section 7. The sequencer has 14 flops against 15.
+The flow bench traces START through the synthesized netlist to the flops'
+D inputs: it reaches 10 flops on the previous RTL (both state bits, the trip
+clear and the phase counter) and exactly one now (row start_flops). t0 keeps
+its place, 10 us x (1 + NSTIM + NGAP) after the edge that took START.
+
+MODE[1:0] selects the recovery after GAP and is read at the edge that ends
+GAP: 00 and 11 slew and then clamp, 01 clamps from t0, and 10 recharges
+passively through S_IDLE and S_RECM for NREC periods with HOLDEN, ND and
+S_LIN off. Registering MODE at START would have made START reach two more
+flops, so MODE must be stable from the START edge until BUSY falls, like
+CODE. The model runs the same RTL, and its recovery flag (BUSY, RE on VCM and
+the reference off) gives t0 in every mode.
+
+The model's phases follow HOLDEN and CMPEN as kpc_clkgen's do, and a strobe
+with no sample in its own period reads unknown. The seq bench checks every
+sequencer output against the datasheet's state table 1 ps after each change
+and 2 ns after each rising edge, in every mode, and the reset release edge;
+it has 55 kinds of check. Six planted slips of the RTL (``tests/mutants_rtl/``)
+are each caught in ``make test``: HOLDEN from CLAMP_EN, RE open in GAP, a
+one-flop reset release, a second flop sampling START, MODE 11 recovering
+passively and HOLDEN high in PASSIVE.
+
+The OTA's node x was probed against its tail, the well of the input pair, in
+channel runs at tt to 950 us and at ss_cold to 700 us, and in the case past compliance (code 63 for
+150 us, tt), from the working tree of this release. Where x is high the tail
+rises with it: x - tail stayed at or below -6 mV (x up to 2.18 V in the
+channel and 2.99 V past compliance, the tail up to 2.19 and 3.00 V), so the
+drain-well junction of the input device never conducts. A DC bench of the
+bare device gives 13 nA at 0.6 V forward bias at tt and 0.55 uA at ff_hot,
+so even 0.6 V would have been small against the 5.8 uA of the pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first modes run gave MODE 01 and 10 exactly the figures of MODE
+       00.
+     - ngspice's Verilator shim sets an input bit with ``1 << bit`` on a
+       32-bit int, so in a 34-bit input vector the MODE bits landed on
+       bits 1 and 0 (the strobe and CLK) at time 0 and never reached the
+       sequencer.
+     - MODE has an input vector of its own (``dmode``), so no vector is
+       wider than 32 bits; the order of the generated inputs.h sets the
+       node order.
+   * - The channel with single-output level shifters for ND, S_REG, S_RECM
+       and S_IDLE (run-time attempt 5 built as a second leaf cell) stopped
+       with "timestep too small" at ss_cold 1 ns after the CLK rise at
+       630 us, and at 590 us without the EN capacitance; at tt and ff_hot
+       it completed with the figures of CI.
+     - Not isolated; the stall of section 3.1 at another event. The same
+       netlist with the two-output shifter ran through at ss_cold.
+     - Not kept. The channel keeps kpc_ls; the unused inverted drives of
+       ND, S_REG and S_RECM no longer enter kpc_hvsw.
+   * - With the clkgen bench's 1 pF on EN in the channel benches as well,
+       the tt channel stopped 1 ns after the CLK rise at 930 us, in CLAMP.
+     - Not isolated, as above.
+     - The channel-type benches keep the bare 1 kohm. The other benches
+       that drive EN through the pad give it the 1 pF.
+   * - Moving the model's passive recharge into the sequencer left the
+       model bench's passive run without an end.
+     - Its t0 and record followed HOLDEN, which passive recovery never
+       raises.
+     - They follow the model's recovery flag.
