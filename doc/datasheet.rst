@@ -178,12 +178,12 @@ and 0.02 pC reaches WE at any corner (CI run of section 4).
 4. Characteristics
 ==================
 
-The characteristics below come from the CI run of commit ef44abf
+The characteristics below come from the CI run of commit b1d7592
 (``.ci/run`` in a fresh clone with an empty HOME, 2026-12-24). Blocks are
 simulated from their schematics with estimated wire loads, except the sampled
 comparator, which is extracted from its layout (capacitance only) in every
 bench that holds it. Figures marked model come from the real-number model with
-its parameters taken from block runs at tt in the same model bench. Corners
+its parameters taken from block runs at the same corner in the same bench. Corners
 are tt (27 C, 1.2 V, 3.3 V), ss_cold (0 C, 1.08 V, 2.97 V) and ff_hot (85 C,
 1.32 V, 3.63 V). Mismatch figures are 40 fixed-seed samples at tt. The last
 column names what was simulated: schematic (the blocks from their
@@ -217,10 +217,12 @@ Bias start-up from EN               20 max         4.02 / 3.58 / 4.37         us
 Missing-clock timer, VDD 1.08/1.32  10 to 30       18.7 / 27.8 / 11.0 min     us     schematic
 Power during recovery               300 max (tt)   215.0 / 154.4 / 332.8      uW     sch + ext
 Shutdown current at 85 C            5 max          0.38 / 0.24 / 0.76         uA     sch + ext
+V_C at the end of STIM, error       10 % (own)     +1.82 / +1.37 / +2.30      %      sch + ext
+Slewing drive across the electrodes 0.78 min (own) 0.797 / 0.795 / 0.797      V      model
 =================================== ============== ========================== ====== =========
 
 The sequencer is not simulated in transistors. Its power from the
-sg13g2_stdcell flow is 0.391 uW at the fast corner and 100 kHz (flow bench of
+sg13g2_stdcell flow is 0.403 uW at the fast corner and 100 kHz (flow bench of
 the CI run named above), beside the 215.0 uW that the channel draws in
 recovery at tt. The IDAC reference is off in recovery, and the full-scale
 current averaged over the first STIM period, one period after the reference
@@ -233,13 +235,16 @@ the switch bank to WE while S_LIN is closed and to VCM otherwise, so the ND
 edges of SLEW never reach its first-stage output x. In the case past
 compliance (``make compliance``, code 63 for 150 us) x stayed between 0.049
 and 2.99 V at tt and between 0.050 and 3.00 V at ff_hot, with the same
-residual as the bench pulse.
+residual as the bench pulse. The OTA's tail, the well of its input pair,
+rises with x, so the drain-well junction of the input device stays
+reverse-biased (x - tail at most -6 mV at tt, design notes section 9).
 
 The sequencer's flow (flow bench) routes without violation, and the kit's
 KLayout DRC finds no marker on its final GDS apart from 9 minimum-density
 markers, which are left to the chip's fill. Its worst hold slack is
-0.170 ns at the slow corner with maximum RC and 0.080 ns at the fast corner
-with minimum RC, with a 5 % derate.
+0.091 ns at the slow corner with maximum RC and 0.075 ns at the fast corner
+with minimum RC, with a 5 % derate. START reaches the D input of exactly one
+flop of the synthesized netlist, the prep flop.
 
 While S_LIN is open the clamp OTA output rests at a rail, so each closure
 gives WE - RE a kick of 10 to 20 ns. In the period that ends 600 us after t0
@@ -273,34 +278,35 @@ IDAC INL, worst of 40, schematic    0.5 max    0.069   0.071   0.063   LSB
 The clamp settles to its own offset, so the residual's spread is that of the
 sampled loop: the OTA input pair, the hold switch and its dummy, the output
 stage's balance and the kick at each S_LIN closure. It is read from the loop
-bench, whose sampled clamp starts 20 mV off and holds its error after four
-periods.
+bench, whose sampled clamp starts 20 mV off: the settled held error is the
+mean of the held errors of the periods from 150 us to 190 us after the step,
+which agree within 10 uV.
 
-The table gives the held error as the mean plus and minus three sigma of 40
-samples at every corner (``make mismatch-residual``, 2026-12-24, working
-tree of commit ee4d699, schematic, outside CI), and the residual of the whole channel for
-the mismatch samples that were run (same target, tt, schematic blocks with
-the extracted comparator). These runs were made with the compensation
-capacitor returned to VSS and were not repeated with the Miller return of
-this release.
+The table gives the settled held error as the mean plus and minus three
+sigma of 40 samples at every corner, with the Miller return of this release
+(loop bench of ``make mismatch-residual``, 2026-12-24, with the loop
+bench's sources as in commit b1d7592, schematic, outside CI; the channel
+samples of that target were not run).
 
 =================================== ========== ======= ======= ======= ====
 Parameter                           Limit      tt      ss_cold ff_hot  Unit
 =================================== ========== ======= ======= ======= ====
-Held error, mean                               0.47    0.62    0.65    mV
-Held error, sigma                              0.87    0.89    0.86    mV
-Held error, mean + 3 sigma          5 max      3.09    3.30    3.22    mV
-Held error, mean - 3 sigma          -5 min     -2.15   -2.06   -1.92   mV
-Sampled clamp pole, lowest of 40    0 min      0.13    0.14    0.26
-Sampled clamp pole, highest of 40   0.9 max    0.34    0.38    0.35
-Phase margin, least of 40           60 min     77.6    80.8    74.4    deg
+Settled held error, mean                       -0.015  -0.113  0.196   mV
+Settled held error, sigma                      0.962   0.953   0.974   mV
+Settled held error, mean + 3 sigma  5 max      2.87    2.75    3.12    mV
+Settled held error, mean - 3 sigma  -5 min     -2.90   -2.97   -2.73   mV
+Sampled clamp pole, lowest of 40    0 min      0.19    0.22    0.28
+Sampled clamp pole, highest of 40   0.9 max    0.37    0.42    0.37
+Phase margin, least of 40           60 min     82.7    84.9    80.5    deg
 =================================== ========== ======= ======= ======= ====
 
-Three channel samples at tt were started. Two gave a residual of 1.036 mV and
-1.091 mV 600 us after t0 (kick 1.08 and 1.28 mV, t10 98.7 us), against
-0.086 mV without mismatch, inside the held error's three-sigma range. The
-third stopped with "timestep too small" at a CLK edge 20 us after t0 and gave
-no figure (section 9.2).
+The earlier table of this section read the held error 41 us after the step,
+before the loop settled, so its mean of about +0.5 mV was the decay of the
+step and not an offset. Three channel samples at tt were run before the
+Miller return (working tree of commit ee4d699): two gave a residual of
+1.036 mV and 1.091 mV 600 us after t0, against 0.086 mV without mismatch,
+and the third stopped with "timestep too small" at a CLK edge 20 us after t0
+(section 9.2). They were not repeated in this release.
 
 4.2 Crossings
 -------------
@@ -332,11 +338,36 @@ at every crossing.
 5. Passive and active recovery
 ==============================
 
-The real-number model runs the bench pulse (code 13, 300 us, 200 us gap) once
-with active recovery and once with passive recharge on the same load: after
-the gap S_IDLE and S_RECM short both electrodes to VCM, with no ND and no
-clamp. The table gives the time from t0 until abs(V_C) stays within each level
-(model bench, tt, CI run named in section 4).
+MODE selects the recovery (section 3.1), so the same pulse (code 13, 300 us,
+200 us gap) was run on transistors in each mode at tt, with the comparator
+extracted (``make modes``, 2026-12-24, outside CI, on commit 4e038c1, whose
+channel still had the single-output level shifters and the EN pad
+capacitance that this release did not keep, design notes section 9; mode 00
+is the channel bench of the CI run named in section 4). In
+passive recharge S_IDLE and S_RECM short both electrodes to VCM, so WE - RE
+reads the switches and not the electrode, and the table gives the
+double-layer voltage V_C 600 us after t0 as well, read from each run's
+record. Every run delivered its pulse: V_C at the end of STIM was 0.662 V,
+1.8 % above the pulse charge over 60 nF.
+
+=============================== ============ ============ ============ ====
+Figure (tt, transistors)        MODE 00      MODE 01      MODE 10      Unit
+=============================== ============ ============ ============ ====
+Recovery                        slew, clamp  clamp        passive
+t10 (abs(V_C) within 10 mV)     101.5        157.3        518.5        us
+Quiet time of the 1 us mean     180.2        212.5        369.1        us
+Residual WE - RE at 600 us      0.085        0.085        0.160        mV
+abs(V_C) at 600 us              0.085        0.085        5.17         mV
+=============================== ============ ============ ============ ====
+
+With the clamp from t0 the first stage starts saturated and the output sinks
+its largest current (251 uA at tt) until the error comes within its linear
+range, so it reaches 10 mV 56 us later than slewing and clamping, and settles
+to the same offset. Passive recharge leaves 5.17 mV across the double layers
+600 us after t0, above the 5 mV of the residual row, which is why the channel
+recovers actively. The real-number model runs the same comparison on the same
+load (model bench, tt, CI run named in section 4). The table gives the time
+from t0 until abs(V_C) stays within each level.
 
 ============================== ============ ============ ====
 Level                          Active       Passive      Unit
@@ -353,7 +384,7 @@ V_TR = 20 mV                   84.6         432.0        us
 
 The model repeats the bench pulse 500 times, each START one period after
 BUSY falls, and records V_C before every pulse. After the last pulse V_C is
-0.015 mV, and no level in the record exceeds 0.015 mV (model bench, tt, CI run
+0.0077 mV, and no level in the record exceeds 0.0077 mV (model bench, tt, CI run
 named in section 4). The clamp leaves V_C at its own offset, and S_IDLE
 returns it toward zero in IDLE, so no charge builds up from pulse to pulse.
 
@@ -376,7 +407,7 @@ OTA first-stage gain A1             15.6         ota_offset, input sweep
 OTA output transconductance gm2     208 uS       ota_offset, input sweep
 G = gm2 A1                          3.24 mS      ota_offset, input sweep
 class-A source, largest sink        40.1, 251 uA ota_offset, input sweep
-OTA offset on the electrode load    0.017 mV     ota_offset, operating point
+Clamp offset, settled held error    0.0087 mV    loop, 150 to 190 us after step
 ND on-resistance                    35.4 ohm     switches
 S_RECM and VCM source               35.1 ohm     switches
 S_IDLE, S_REG                       22.4, 70.6   switches (ohm)
@@ -387,13 +418,30 @@ strobe, ND window, S_LIN window     477, 600,    clkgen (ns after CLK falling)
 missing-clock timer                 18.7 us      clkgen
 =================================== ============ ============================
 
+The model prints every parameter value that it used, and the bench fails
+when one differs from what it passed, is missing or comes with a warning. The
+clamp offset is the sampled clamp's settled held error from the loop bench at
+the same corner (0.0087 / -0.086 / 0.214 mV at tt / ss_cold / ff_hot, model-only
+bench of the CI run named in section 4, whose 500-pulse DC level is 0.0077 /
+-0.076 / 0.190 mV), which
+is not the same quantity as the channel's residual (0.085 / 0.033 / 0.322 mV):
+the loop bench starts 20 mV off with no slewing and no kick history. At the
+end of the model bench's run (t0 + 150 us) V_C is -0.390 mV in the model and
+-0.494 mV on transistors. A model-only bench (block runs and the model, no
+transistor channel) runs at every corner and holds the model's slewing drive
+across the electrodes, which the ND on-resistance sets, at 0.78 V or more.
+
 The sequencer bench (``make seq``) runs the RTL inside the model in Icarus and
-checks state order and phase lengths for lengths from 0 to the largest,
-the handover within the tripping period, a recovery that never trips, two
-pulses in a row, START held high and during recovery, EN low, a lost clock
-and VDD not good in every state, the cells of every CODE, the switch pairs
-that must never close together, and V_C after each bench pulse. It reports
-no failure in 35 kinds of check, the IDAC reference window included.
+checks every sequencer output against the state table of section 3.1 after
+each change and each rising CLK edge, in every MODE, together with state
+order and phase lengths for lengths from 0 to the largest, the handover
+within the tripping period, a recovery that never trips, two pulses in a
+row, START held high, during recovery and inside the capture window (taken
+one edge late), the reset release edge, EN low, a lost clock and VDD not
+good in every state, the cells of every CODE, the switch pairs that must
+never close together, that every strobe reads a sample of its own period,
+the delivered pulse and V_C after each bench pulse. It reports no failure in
+55 kinds of check. Six planted slips of the RTL are each caught by it.
 
 8. Plots
 ========
@@ -418,14 +466,14 @@ The items below are not met or not built in this release. Each is listed in
 --------------------
 
 One channel transient of 1265 us takes 20 to 35 CPU minutes at tt on one
-thread, against the 12-minute target; the same short run of the earlier
-design took 420 to 602 CPU seconds on this machine at different times, and
-the compensation return and the reference's level shifter add about 13 % to
-it. The CI run named in section 4 took
-36.5 minutes of wall time on 8 cores and 187.5 CPU minutes on a slower and
-shared machine; the last CI run, of commit 644cbc0, took 27.2 minutes and
-143.1 CPU minutes, within the aims of 30 minutes and 150 CPU minutes. Six
-attempts are recorded in ``signoff/pending``.
+thread, against the 12-minute target. The CI run named in section 4 took
+40.1 minutes of wall time on 8 cores and 210.7 CPU minutes, over the aims of
+30 minutes and 150 CPU minutes, with nothing else running. Its three channel
+runs took 30.0 to 30.6 minutes each, against about 20 in the CI run of commit
+644cbc0 (27.2 minutes and 143.1 CPU minutes), while the loop bench alone takes
+13.9 CPU seconds as it did then; the cause was not isolated. The model-only
+bench and the ND fault's reruns of it add about 14 CPU minutes. Six attempts
+are recorded in ``signoff/pending``.
 
 9.2 Channel robustness at looser tolerance
 ------------------------------------------
@@ -434,7 +482,10 @@ At reltol 1e-3 the channel transient stops where ND's drive window opens in
 the first SLEW period, where a Newton iterate of the kit's PSP103 model
 reaches nan and every retry starts from it. At the reference settings (gear,
 reltol 1e-4) every channel-type bench completes. One of three channel
-mismatch samples run outside CI stopped at a CLK edge (section 4.1).
+mismatch samples run outside CI stopped at a CLK edge (section 4.1), and two
+netlist changes tried in this release (single-output level shifters and
+1 pF on the EN pad) stopped the channel 1 ns after a CLK rise at one corner
+each, so neither was kept (design notes, section 9).
 
 9.3 Clock generator at one crossing
 -----------------------------------

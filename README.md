@@ -20,7 +20,7 @@ figure is the residual electrode voltage 600 us after recovery starts.
            clear, VLCM)                    |  ND, S_LIN, |     v
                 |                          |  S_H + C_H, |   kpc_seq (SystemVerilog,
                 v                          |  S_IDLE,    |     d_cosim in ngspice) <-- START,
-           kpc_ota (clamp, G = 3.2 mS) ----+  S_REG,     |         CODE, NSTIM, NGAP, NREC
+           kpc_ota (clamp, G = 3.2 mS) ----+  S_REG,     |         CODE, NSTIM, NGAP, NREC, MODE
                                            |  S_RECM ----+---- RE
                                            |             |
   VTH, VCM --> kpc_cref --> kpc_comp (2 x 500 fF, lv StrongARM, NAND latch; drawn) --> TRIP, BUSY
@@ -29,19 +29,19 @@ figure is the residual electrode voltage 600 us after recovery starts.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a fresh clone of commit ef44abf with an empty HOME
+The figures below come from `.ci/run` on a fresh clone of commit b1d7592 with an empty HOME
 (2026-12-24), that is `signoff run` on `signoff/kpc_comp.toml` and on
 `signoff/kakpulseclamp.toml`. Every block is simulated from its schematic except the sampled
 comparator, which is drawn and simulated extracted (capacitance only) wherever a bench holds it:
 the channel, latch_offset, comp_stress, idle, pulses, stopclk, enlow, powerup and shutdown
 benches and the model bench's transistor run. Figures marked model come from the real-number
-model, whose parameters the model bench takes from block runs at tt. The flow rows come from the
+model, whose parameters the model bench and the model-only bench take from block runs at the same corner. The flow rows come from the
 flow bench, which takes the sequencer through the sg13g2_stdcell flow; it puts the sequencer's
-power at 0.391 uW (fast corner, 100 kHz). Samples are 40 fixed-seed mismatch draws at tt; the
+power at 0.403 uW (fast corner, 100 kHz). Samples are 40 fixed-seed mismatch draws at tt; the
 ss_cold and ff_hot figures are in the datasheet. Rows marked as the project's own are not in the
 specification. Both configurations end SIGNOFF PASS: `kpc_comp` alone (DRC clean, LVS match, its
-offset row met, the layout fault caught) and the channel (42 of 42 rows met, the four faults
-caught). The open items in `signoff/pending` are the project's own and are listed in section 5.
+offset row met, the layout fault caught) and the channel (48 of 48 rows met, the four faults
+caught). The channel figures are those of the previous release to the last digit printed. The open items in `signoff/pending` are the project's own and are listed in section 5.
 
 | row | limit | result | corners | status |
 |---|---|---|---|---|
@@ -60,11 +60,11 @@ caught). The open items in `signoff/pending` are the project's own and are liste
 | power_recovery | at most 300 uW | 215.0 uW | tt | met, IDAC reference off in recovery |
 | shutdown_current | at most 5 uA at 85 C | 0.38 / 0.24 / 0.76 uA | tt / ss_cold / ff_hot | met |
 | model_agreement (model.t10_err_pct) | at most 10 % | 0.32 % (t10 101.80 us model, 101.47 us transistors) | tt | met, model against comparator extracted |
-| seq_bench | 0 failed checks | 0 (35 kinds of check) | logic | met, model |
+| seq_bench | 0 failed checks | 0 (55 kinds of check, every output against the state table in every MODE) | logic | met, model |
 | seq_reset | 0 unknown outputs | 0 | logic | met |
 | flow_violations | 0 violations | 0 (router 0, KLayout DRC 0) | flow | met; 9 minimum-density markers left to the chip's fill |
-| flow_setup_slow / flow_hold_slow | at least 0 ns, 5 % derate | 69.3 / 0.170 ns | flow, slow, maximum RC | met |
-| flow_setup_fast / flow_hold_fast | at least 0 ns, 5 % derate | 69.6 / 0.080 ns | flow, fast, minimum RC | met |
+| flow_setup_slow / flow_hold_slow | at least 0 ns, 5 % derate | 69.3 / 0.091 ns | flow, slow, maximum RC | met |
+| flow_setup_fast / flow_hold_fast | at least 0 ns, 5 % derate | 69.6 / 0.075 ns | flow, fast, minimum RC | met |
 | comp_trip_offset (own, kpc_comp alone) | within 1 mV | -0.32 / -0.38 / +0.14 mV | tt / ss_cold / ff_hot | met, extracted |
 | pre_pulse_level (own) | within 0.1 mV | -0.0000005 / -0.0000007 / 0.000015 mV | tt / ss_cold / ff_hot | met |
 | kick_600us (own) | at most 5 mV | 0.13 / 0.12 / 0.39 mV | tt / ss_cold / ff_hot | met |
@@ -85,6 +85,10 @@ caught). The open items in `signoff/pending` are the project's own and are liste
 | missing_clock_timer (own) | 10 to 30 us, VDD 1.08 and 1.32 V | 18.7 / 27.8 to 27.9 / 11.0 to 11.1 us | tt / ss_cold / ff_hot | met |
 | timer_quiet_running (own) | at most 10 % of VDD | 0.63 / 0.49 / 0.87 % | tt / ss_cold / ff_hot, VDD 1.08 and 1.32 V | met |
 | seq_reset_safe, seq_two_pulse (own) | 0 failures | 0 / 0 | logic | met |
+| start_flops (own) | exactly 1 | 1 (10 on the previous RTL) | flow, synthesized netlist | met |
+| delivered_pulse (own) | within 10 % of CODE x 10 uA x NSTIM x 10 us / 60 nF | +1.82 / +1.37 / +2.30 % | tt / ss_cold / ff_hot | met, comparator extracted |
+| delivered_pulse_pulses, _stopclk, _enlow (own) | within 10 % | +1.86 / +1.84 (three cases) / +1.84 % | tt | met |
+| model_slew_drive (own) | at least 0.78 V | 0.797 / 0.795 / 0.797 V | tt / ss_cold / ff_hot | met, model; the ND fault gives 0.747 to 0.752 V |
 
 The channel bench also prints the figures below. t0 is the end of the gap, and t10 is taken on the
 double-layer voltage. The peak is the largest excursion of WE - RE from its pre-pulse value in the
@@ -102,19 +106,24 @@ stays between 0.049 and 2.24 V over the three corners.
 
 The model bench (tt, same run) also gives passive recharge on the same load beside active
 recovery: from t0 to 20 mV, 10 mV and 1 mV the model takes 84.6, 101.8 and 136.8 us active and
-432.0, 517.5 and 801.7 us passive. Over 500 bench pulses the electrode's DC level is 0.015 mV
-after the last pulse, and no level of the record exceeds that.
+432.0, 517.5 and 801.7 us passive. The model's clamp offset is the sampled clamp's settled held
+error from the loop bench at the same corner (0.0087 mV at tt); over 500 bench pulses the
+electrode's DC level is 0.0077 mV after the last pulse, and no level of the record exceeds that.
+At the end of the model bench's run (t0 + 150 us) the model leaves V_C at -0.390 mV and the
+transistors at -0.494 mV. `make modes` ran the same pulse on transistors at tt in recovery mode
+01 (clamp from t0: t10 157.3 us, 0.085 mV at 600 us) and 10 (passive: t10 518.5 us, V_C
+5.17 mV at 600 us); the datasheet (section 5) gives the run and the table.
 
-The last CI run, on a fresh clone of commit 644cbc0 (comments and one shared Tcl procedure
-changed since ef44abf), ended SIGNOFF PASS on both configurations with the same figures. It took
-27.2 minutes of wall time on this machine's 8 cores, with nothing else running, and 143.1 CPU
-minutes (user plus system time of `/usr/bin/time bash .ci/run`), within the aims of 30 minutes and
-150 CPU minutes. The CI run of ef44abf took 36.5 minutes and 187.5 CPU minutes, while the
-machine was slower and two other runs shared it for 16 minutes: the loop bench took 13.3 CPU
-seconds at 03:20 and 17.6 at 05:56. A channel run takes 20 to 35 CPU minutes against its
-12-minute target, which stays in `signoff/pending`. A 2-core machine would need about 72 to 95
-minutes of wall time, inside CI's 120-minute limit. The CI run of commit 924f3dd, before the Miller
-return, took 22.6 minutes and 129.4 CPU minutes.
+The CI run of commit b1d7592 on a fresh clone with an empty HOME, with nothing else running on
+this machine's 8 cores, took 40.1 minutes of wall time and 210.7 CPU minutes (user plus system
+time of `/usr/bin/time bash .ci/run`), over the aims of 30 minutes and 150 CPU minutes; this is
+listed under `channel_run_time` in `signoff/pending`. Its three channel runs took 30.0 to 30.6
+minutes each, where those of the CI run of commit 644cbc0 (27.2 minutes and 143.1 CPU minutes)
+took about 20. The cause was not isolated: the loop bench alone still takes 13.9 CPU seconds on
+this machine, as it did then, and the pulses and enlow benches took about 45 % longer in CI than
+in single runs of the same sources. The model-only bench and the ND fault,
+which now reruns it at three corners, add about 14 CPU minutes. A 2-core machine would need
+about 110 minutes of wall time, close to CI's 120-minute limit.
 
 `make channel` in a fresh clone of commit eac9f5d took 32.5 minutes of wall time and 31.6 CPU
 minutes, with six to eight other simulations on the machine, and drew its plot.
@@ -155,9 +164,11 @@ signoff fails with no row missed:
 
 The tests that CI runs (the known-answer tests of the settling script, of the model bench's
 measures and of every bench's own measurement in `benches/*_measure.inc`, each with its planted
-slips, the sequencer reset and pulse test, `signoff run` on
+slips, the sequencer reset and pulse test, the planted slips of the sequencer RTL in
+`tests/mutants_rtl/`, each of which the self-checking bench must catch, `signoff run` on
 `signoff/kpc_comp.toml` and on `signoff/kakpulseclamp.toml`, which also runs the self-checking
-sequencer bench around the model and the model bench, followed by the open items) are:
+sequencer bench around the model, the model bench and the model-only bench at every corner,
+followed by the open items) are:
 
     make check
 
@@ -165,7 +176,8 @@ Longer runs stay outside CI and are recorded in `doc/design_notes.rst`: `make cr
 block's shortest bench at the crossings of the ranges), `make crossings-channel` (the channel at
 the two crossings where its clamp is slowest and fastest), `make mismatch` (the 40-sample rows at
 ss_cold and ff_hot), `make mismatch-residual` (the loop bench's held error over 40 samples at
-each corner and three mismatch samples of the channel at tt), `make compliance` (one pulse
+each corner and three mismatch samples of the channel at tt), `make modes` (the channel in
+recovery modes 01 and 10 at tt), `make compliance` (one pulse
 past the 2.2 V compliance), and `make clock-range` (the clkgen bench at both ends of the CLK range
 that the datasheet states). `make seq` runs the sequencer's Icarus benches alone, and
 `make doc-plots RUN=<signoff output folder>` draws the datasheet's plots from a signoff run.
@@ -177,7 +189,7 @@ The table below lists where each part lives.
 | path | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit for each block, and `kpc_channel.spice`, which wires them |
-| `rtl/` | `kpc_seq.sv`, the sequencer, and its one-vector wrapper for d_cosim |
+| `rtl/` | `kpc_seq.sv`, the sequencer, and its wrapper for d_cosim, whose input vectors are at most 32 bits wide |
 | `model/` | the real-number SystemVerilog model of channel and electrode (`kpc_model.sv` with its phase and electrode modules), which runs `rtl/kpc_seq.sv` itself, and its bench top |
 | `benches/` | plain ngspice decks, one for each bench or block run of the model bench, the measurement of each bench as an include (`*_measure.inc`), `channel_setup.inc` shared by the whole-channel decks, and the crossing and mismatch configurations |
 | `layout/` | `kpc_comp.tcl`, the Magic script that draws the comparator, and its plot script |
@@ -194,8 +206,11 @@ Every row that is not met and every part of the specification that is not built 
 are:
 
 - `channel_run_time`: a channel run takes 20 to 35 CPU minutes against the 12-minute target; CI
-  took 27.2 minutes and 143.1 CPU minutes on commit 644cbc0; six attempts are recorded.
-- `channel_robustness`: at reltol 1e-3 the channel stops where ND's drive window opens, and one
-  of three channel mismatch samples stopped at a CLK edge at the reference settings.
+  took 40.1 minutes and 210.7 CPU minutes on commit b1d7592, over its aims of 30 minutes and
+  150 CPU minutes; six attempts are recorded.
+- `channel_robustness`: at reltol 1e-3 the channel stops where ND's drive window opens, one of
+  three channel mismatch samples stopped at a CLK edge at the reference settings, and the
+  single-output level shifters and 1 pF on the EN pad tried in this release each stopped the
+  channel at a CLK edge at one corner, so neither was kept.
 - `crossing_clkgen`: the clkgen bench stops at one crossing outside CI (ff with wcs passives,
   85 C, VDD 1.32 V).
