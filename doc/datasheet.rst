@@ -319,21 +319,23 @@ one clkgen case, listed in section 9. The channel ran at the two crossings
 where the clamp is slowest and fastest (``make crossings-channel``,
 2026-12-23, working tree of commit 928cc1f, compensation returned to VSS).
 With the Miller return and the reference enable of this release, the channel
-at ff and 0 C gave a residual of 0.011 mV, a kick of 0.29 mV, t10 of
-115.9 us and 266.2 uW (2026-12-24, the sources of commit d9242e8); the
-clkgen bench was rerun at every crossing on the sources of commit ef44abf.
+at ff and 0 C gave a residual of 0.011 mV, a kick of 0.29 mV and t10 of
+115.9 us (2026-12-24, the sources of commit d9242e8); the clkgen bench was
+rerun at every crossing on the sources of commit ef44abf.
 
 ============================ ======================= =======================
 Figure                       ss, 85 C, supplies low  ff, 0 C, supplies high
 ============================ ======================= =======================
 Residual 600 us (5 mV max)   0.313 mV                0.011 mV
 t_trip and t10               91.6 and 88.0 us        91.4 and 115.7 us
-Recovery power               221.0 uW                303.4 uW
+Recovery power               not measured            266.2 uW
 ============================ ======================= =======================
 
-The recovery power at ff and 0 C was above 300 uW with the IDAC reference on
-through recovery; the specification judges it at typical only. The design notes (section 4) give the block figures
-at every crossing.
+The recovery power at ff and 0 C comes from the run on the sources of commit
+d9242e8 named above; at ss and 85 C it has not been measured on a netlist
+with the reference enable. The specification judges recovery power at
+typical only. The design notes (section 4) give the block figures at every
+crossing.
 
 5. Passive and active recovery
 ==============================

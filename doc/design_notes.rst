@@ -776,7 +776,9 @@ crossings completed in the same run.
 the clamp is slowest and fastest (2026-12-23, working tree of commit
 928cc1f, about 25 minutes each, two at once). Every row of the bench was
 met except recovery power, which the specification judges at typical only
-and which reads above its 300 uW there at ff and 0 C.
+and which read above 300 uW at ff and 0 C. That netlist kept the IDAC
+reference on whenever EN was high, so the power row below does not hold for
+the reference enable of section 8.
 
 .. list-table::
    :header-rows: 1
