@@ -474,8 +474,12 @@ thread, against the 12-minute target. The CI run named in section 4 took
 runs took 30.0 to 30.6 minutes each, against about 20 in the CI run of commit
 644cbc0 (27.2 minutes and 143.1 CPU minutes), while the loop bench alone takes
 13.9 CPU seconds as it did then; the cause was not isolated. The model-only
-bench and the ND fault's reruns of it add about 14 CPU minutes. Six attempts
-are recorded in ``signoff/pending``.
+bench and the ND fault's reruns of it add about 14 CPU minutes. The CI run of
+commit 1188fc5, whose sources differ from those of b1d7592 in documents only,
+took 67.5 minutes and 357.8 CPU minutes on 2026-12-25, with channel runs of
+50.3 to 51.3 minutes: on this machine the same sources ran 1.7 times slower
+from one day to the next, and a 2-core machine would need at least 179
+minutes at that speed. Six attempts are recorded in ``signoff/pending``.
 
 9.2 Channel robustness at looser tolerance
 ------------------------------------------

@@ -125,6 +125,14 @@ in single runs of the same sources. The model-only bench and the ND fault,
 which now reruns it at three corners, add about 14 CPU minutes. A 2-core machine would need
 about 110 minutes of wall time, close to CI's 120-minute limit.
 
+The CI run of commit 1188fc5, whose sources differ from those of commit b1d7592 in documents
+only, ran the same way on 2026-12-25 with nothing else started on the machine. It took 67.5
+minutes of wall time and 357.8 CPU minutes, with its three channel runs at 50.3 to 51.3 minutes
+each against their 100-minute time-out and the pulses run at 20.9 minutes against 60, and it
+ended SIGNOFF PASS for both configurations. The same sources thus ran 1.7 times slower than the
+day before. At that speed a 2-core machine would need at least 179 minutes (the CPU time over
+two cores), past CI's 120-minute limit.
+
 `make channel` in a fresh clone of commit eac9f5d took 32.5 minutes of wall time and 31.6 CPU
 minutes, with six to eight other simulations on the machine, and drew its plot.
 
@@ -206,7 +214,8 @@ Every row that is not met and every part of the specification that is not built 
 are:
 
 - `channel_run_time`: a channel run takes 20 to 35 CPU minutes against the 12-minute target; CI
-  took 40.1 minutes and 210.7 CPU minutes on commit b1d7592, over its aims of 30 minutes and
+  took 40.1 minutes and 210.7 CPU minutes on commit b1d7592 and 67.5 minutes and 357.8 CPU
+  minutes on the same sources a day later (commit 1188fc5), over its aims of 30 minutes and
   150 CPU minutes; six attempts are recorded.
 - `channel_robustness`: at reltol 1e-3 the channel stops where ND's drive window opens, one of
   three channel mismatch samples stopped at a CLK edge at the reference settings, and the
